@@ -1,0 +1,88 @@
+* osc_core: 57-65 GHz LC oscillator core (the drawn block).
+* Cross-coupled npn13G2 pair, each base AC-coupled (MIM) from the opposite
+* collector and biased from vdd through a resistor; nmos tail mirrored from
+* ib; three sg13_lv nmos varactor banks, each AC-coupled to the tank (MIM)
+* with its gates biased from a tap of the ib resistor string, so the banks
+* turn off one after another as vtune rises (staggered offsets 0.06, 0.20,
+* 0.34 V above the mirror's diode). vtune drives the varactors' source/drain:
+* a higher vtune gives less capacitance and a higher frequency.
+*
+* tp tn    tank nodes (collectors); tank_ind's centre tap holds them at vdd
+* vtune    0 .. vdd/3 from dac8; it sees junctions and gate capacitance only
+* ib       100 uA sourced into the pin by the bias cell; the pin is the top of
+*          the tap string: 0.72 V at tt, 0.82 V at ss_cold (limit 0.88 V)
+* vdd vss  supply, ground
+*
+* Needs: no special .option (runs with the default trapezoidal rule at
+* tmax = 0.25 ps). Alone, with an ideal vtune source, the frequency settles
+* after the start-up kick to within 20 MHz of its final value in 2 ns and
+* within 3 MHz in 3 ns (block deck, tt, code 128: the tail gate and varactor
+* gate bias nodes, self-heating), then holds within 1 MHz to 9 ns. In the
+* top, vtune comes from the DAC's ~15 kohm and takes the varactors'
+* even-order charge while the amplitude builds: ~10 ns of drift unless the
+* bench holds vtune while the core starts (benches/stimulus.inc, start_hold;
+* design notes, 19).
+.subckt osc_core tp tn vtune ib vdd vss
+
+* ---- cross-coupled pair
+* Nx=1: 1.2 mA a side with the least capacitance on the tank (ikf 2.25 mA)
+xq1   tp  b1  et  vss  npn13G2 Nx=1
+xq2   tn  b2  et  vss  npn13G2 Nx=1
+* 30 fF into a ~12 fF base: ~0.7 of the opposite collector's swing drives
+* each base (start-up loop gain), the rest of the swing stays off Vbc
+xcx1  tn  b1  cap_cmim w=4.4u l=4.4u
+xcx2  tp  b2  cap_cmim w=4.4u l=4.4u
+* 2.9 kohm from vdd: the base current drops ~6 mV (Vbc ~ 0 V DC); the bases
+* cannot sit lower, the tail keeps only vdd - Vbe ~ 0.15 V at ss_cold;
+* loads the tank with < 0.1 mS differential
+xrb1  b1  vdd vss rppd w=1u l=11u
+xrb2  b2  vdd vss rppd w=1u l=11u
+
+* ---- tail: 25 x ib by area; 2.36 mA at tt (2.13 ss_hot, 1.87 ss_cold, 2.62
+* ff_cold: the tail keeps vdd - Vbe, the diode Vgs)
+* L=0.3u: short enough that the gate node settles in < 1 ns when the tail
+* node steps up at start-up; 4.7 uA/um keeps vdsat 0.12 V under Vds 0.15 V
+* at ss_cold
+xmt   et  nb  vss vss sg13_lv_nmos w=500u l=0.3u ng=50
++ ad=95p as=98p pd=519u ps=540u
+* diode: the mirror's reference and the Vth reference of the varactor taps
+xmd   nb  nb  vss vss sg13_lv_nmos w=20u l=0.3u ng=2
++ ad=3.8p as=6.8p pd=20.8u ps=41.4u
+
+* ---- varactor gate taps: ib through the string into the diode
+* 0.6 k + 1.41 k + 1.41 k: taps t1, t2, ib at +0.06, +0.20, +0.34 V
+xrs0  t1  nb  vss rppd w=1u l=2.1u
+xrs1  t2  t1  vss rppd w=1u l=5.2u
+xrs2  ib  t2  vss rppd w=1u l=5.2u
+
+* ---- varactor banks: nmos, source/drain on vtune, gate AC-coupled through
+* 60 fF and biased from its tap through 13.5 kohm (tau ~1 ns, < 0.1 mS
+* differential loss). L=0.3u: Cmax/Cmin ~3 in the kit's model.
+* bank 1 (tap t1): turns off first; widest, since f rises slowest there
+xcv1p tp  g1p cap_cmim w=6.3u l=6.3u
+xcv1n tn  g1n cap_cmim w=6.3u l=6.3u
+xmv1p vtune g1p vtune vss sg13_lv_nmos w=8u l=0.3u ng=7
++ ad=1.69p as=1.69p pd=12.1u ps=12.1u
+xmv1n vtune g1n vtune vss sg13_lv_nmos w=8u l=0.3u ng=7
++ ad=1.69p as=1.69p pd=12.1u ps=12.1u
+xrg1p g1p t1  vss rhigh w=0.5u l=4.5u
+xrg1n g1n t1  vss rhigh w=0.5u l=4.5u
+* bank 2 (tap t2)
+xcv2p tp  g2p cap_cmim w=6.3u l=6.3u
+xcv2n tn  g2n cap_cmim w=6.3u l=6.3u
+xmv2p vtune g2p vtune vss sg13_lv_nmos w=6.9u l=0.3u ng=6
++ ad=1.31p as=1.66p pd=9.18u ps=12.1u
+xmv2n vtune g2n vtune vss sg13_lv_nmos w=6.9u l=0.3u ng=6
++ ad=1.31p as=1.66p pd=9.18u ps=12.1u
+xrg2p g2p t2  vss rhigh w=0.5u l=4.5u
+xrg2n g2n t2  vss rhigh w=0.5u l=4.5u
+* bank 3 (tap ib, highest): turns off last
+xcv3p tp  g3p cap_cmim w=6.3u l=6.3u
+xcv3n tn  g3n cap_cmim w=6.3u l=6.3u
+xmv3p vtune g3p vtune vss sg13_lv_nmos w=6.9u l=0.3u ng=6
++ ad=1.31p as=1.66p pd=9.18u ps=12.1u
+xmv3n vtune g3n vtune vss sg13_lv_nmos w=6.9u l=0.3u ng=6
++ ad=1.31p as=1.66p pd=9.18u ps=12.1u
+xrg3p g3p ib  vss rhigh w=0.5u l=4.5u
+xrg3n g3n ib  vss rhigh w=0.5u l=4.5u
+.ends osc_core

@@ -1,0 +1,22 @@
+* tank_ind: centre-tapped tank inductor of the 60 GHz oscillator, lumped.
+* Not drawn: the one lumped model of the IP (specification: "the tank
+* inductor is a lumped model of Q 10 outside the drawn core").
+*
+* tp tn   tank nodes (osc_core and inj_gm collectors, mixer LO taps)
+* ct      centre tap, to vdd in the top
+*
+* Two uncoupled halves, each an ideal L with the series R that gives Q = 10
+* at 60 GHz (R = 2*pi*60G*L/10). No mutual coupling is modelled: the
+* differential inductance is 2*L, the common-mode inductance L/2.
+.subckt tank_ind tp tn ct
+* L = 80.5 pH a half (161 pH differential) places the band against the
+* ~40..52 fF differential of osc_core, inj_gm and the mixer: 78 pH put code 0
+* at 59.30 GHz at ff_cold in the whole top (limit 59); 79.5 pH put it at
+* 59.01 GHz once the injector was degenerated (`signoff sim ... tune`,
+* ff_cold), with code 255 at 64.1 GHz at ss_hot; 80.5 pH moves both down
+* 0.6%, leaving 0.6% at code 0 and ~1.3% at code 255
+lp  ct  xp  80.5p
+rp  xp  tp  3.035      $ Q = 10 at 60 GHz: 2*pi*60e9*80.5e-12/10
+ln  ct  xn  80.5p
+rn  xn  tn  3.035      $ Q = 10 at 60 GHz
+.ends tank_ind
