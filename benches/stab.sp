@@ -1,0 +1,135 @@
+ganilo stab: stability of the baseband amplifier's loops, and its bandwidth
+* Prints pm_dm_deg and pm_cm_deg (phase margins of the differential feedback loop and of the
+* CMFB loop), bw_mhz (closed-loop -3 dB of the bbamp's outp-outn against its inp-inn) and
+* gain_db (at 1 MHz), with the whole top at its operating point (code 128, RF source at zero);
+* and slicer_tau_us, the time constant of the slicer's MIM coupling.
+*
+* Method: Middlebrook's double injection (Tian's form), both injections from outside the cell.
+*   The cell reaches each probe node through a 50 ohm rsil (Rs): the divider taps fbtp/fbtn
+*   reach fbp/fbn (gates of the feedback pair only), the CMFB diode node cb reaches ctg (gates
+*   of the controlled loads only). A floating current source I across Rs (from the driving
+*   node into the gate node) is, by Norton's theorem, a series voltage source V = I*Rs on the
+*   gate side of Rs; so with I = 1 A:
+*     voltage injection:  v_x = v(gate), v_y = v(gate) - Rs,   Tv = -v_y/v_x
+*     current injection:  I into the gate node; i_y = (v(drv) - v(gate))/Rs, i_x = 1 + i_y,
+*                         Ti = -i_y/i_x
+*     T = (Tv*Ti - 1)/(Tv + Ti + 2)
+*   Rs(f) is read from a replica of the same kit resistor in this deck (rsil w=1u l=6u, as
+*   xrsp/xrsn/xrsc in the cell): keep the two in step. Differential loop: injections of
+*   opposite sign at fbp and fbn (the circuit is symmetric, so the modes decouple); CM loop:
+*   at ctg. PM = 180 + phase(T) at |T| = 1, phase unwrapped from 0 at 10 kHz. If |T| never
+*   reaches 1 the measure fails and the run is void (not a pass).
+* Closed-loop response: an AC current into the IF nodes (the mixer's output) drives the
+* bbamp's gates; since they draw no current, v(bbp,bbn)/v(ifp,ifn) is the bbamp's own
+* voltage gain with its real load, the slicer.
+.include benches/stimulus.inc
+.include spice/ganilo.spice
+
+.param code = 128
+vdd  vdd 0 {vdd}
+xctl iref thp thn clk vdd bench_ctl
+xcode d7 d6 d5 d4 d3 d2 d1 d0 code_pins code={code}
+venv env 0 0
+xsrc rfp rfn env rf_src vs=0 fc=60g
+xg rfp rfn d7 d6 d5 d4 d3 d2 d1 d0 clk thp thn q qb iref vdd 0 ganilo
+iip 0 xg.ifp dc 0 ac 0
+iin 0 xg.ifn dc 0 ac 0
+* slicer coupling: an AC current into the bbamp outputs (second issue of the
+* plan's review, case 1: tau >= 100 us at every corner)
+iop 0 xg.bbp dc 0 ac 0
+ion 0 xg.bbn dc 0 ac 0
+* injection sources, all at AC 0 until a run switches one on
+ivp xg.xamp.fbtp xg.xamp.fbp dc 0 ac 0
+ivn xg.xamp.fbtn xg.xamp.fbn dc 0 ac 0
+ijp 0 xg.xamp.fbp dc 0 ac 0
+ijn 0 xg.xamp.fbn dc 0 ac 0
+ivc xg.xamp.cb xg.xamp.ctg dc 0 ac 0
+iic 0 xg.xamp.ctg dc 0 ac 0
+* Rs replica, 1 A AC: v(rr) = Rs(f)
+xrrep rr 0 0 rsil w=1u l=6u
+irr 0 rr dc 0 ac 1
+
+.control
+op
+* 1: closed-loop differential gain and -3 dB bandwidth
+alter iip acmag=1m
+alter iin acmag=1m
+alter iin acphase=180
+ac dec 40 1e4 1e11
+let rs = v(rr)
+let gdb = db((v(xg.bbp)-v(xg.bbn))/(v(xg.ifp)-v(xg.ifn)))
+meas ac gain_db find gdb at=1e6
+let lim = gain_db-3
+meas ac f3db when gdb=lim fall=1
+meas ac gpeak max gdb
+let bw_mhz = f3db/1e6
+let peak_db = gpeak-gain_db
+alter iip acmag=0
+alter iin acmag=0
+* 2: differential voltage injection
+alter ivp acmag=1
+alter ivn acmag=1
+alter ivn acphase=180
+ac dec 40 1e4 1e11
+let vx = (v(xg.xamp.fbp)-v(xg.xamp.fbn))/2
+let tv_dm = -(vx - ac1.rs)/vx
+alter ivp acmag=0
+alter ivn acmag=0
+* 3: differential current injection
+alter ijp acmag=1
+alter ijn acmag=1
+alter ijn acphase=180
+ac dec 40 1e4 1e11
+let iy = ((v(xg.xamp.fbtp)-v(xg.xamp.fbp))-(v(xg.xamp.fbtn)-v(xg.xamp.fbn)))/2/ac1.rs
+let ti_dm = -iy/(1+iy)
+alter ijp acmag=0
+alter ijn acmag=0
+* 4: common-mode voltage injection (cb -> ctg)
+alter ivc acmag=1
+ac dec 40 1e4 1e11
+let vx = v(xg.xamp.ctg)
+let tv_cm = -(vx - ac1.rs)/vx
+alter ivc acmag=0
+* 5: common-mode current injection
+alter iic acmag=1
+ac dec 40 1e4 1e11
+let iy = (v(xg.xamp.cb)-v(xg.xamp.ctg))/ac1.rs
+let ti_cm = -iy/(1+iy)
+* loop gains and margins
+let t_dm = (ac2.tv_dm*ac3.ti_dm-1)/(ac2.tv_dm+ac3.ti_dm+2)
+let t_cm = (ac4.tv_cm*ti_cm-1)/(ac4.tv_cm+ti_cm+2)
+let tdm_db = db(t_dm)
+let tcm_db = db(t_cm)
+let tdm_ph = cph(t_dm)*180/pi
+let tcm_ph = cph(t_cm)*180/pi
+meas ac tdm0_db find tdm_db at=1e4
+meas ac tcm0_db find tcm_db at=1e4
+meas ac fu_dm when tdm_db=0 fall=1
+meas ac fu_cm when tcm_db=0 fall=1
+meas ac ph_dm find tdm_ph at=fu_dm
+meas ac ph_cm find tcm_ph at=fu_cm
+let pm_dm_deg = 180 + ph_dm
+let pm_cm_deg = 180 + ph_cm
+let fu_dm_mhz = fu_dm/1e6
+let fu_cm_mhz = fu_cm/1e6
+echo fu_dm_mhz = $&fu_dm_mhz
+echo fu_cm_mhz = $&fu_cm_mhz
+echo peak_db = $&ac1.peak_db
+echo pm_dm_deg = $&pm_dm_deg
+echo pm_cm_deg = $&pm_cm_deg
+echo bw_mhz = $&ac1.bw_mhz
+echo gain_db = $&ac1.gain_db
+alter iic acmag=0
+* 6: slicer input coupling: v(gp,gn)/v(bbp,bbn) falls 3 dB at 1/(2 pi tau)
+alter iop acmag=1m
+alter ion acmag=1m
+alter ion acphase=180
+ac dec 20 1 1e7
+let hp = db((v(xg.xslc.gp)-v(xg.xslc.gn))/(v(xg.bbp)-v(xg.bbn)))
+meas ac hpmax max hp
+let hplim = hpmax - 3
+meas ac fhp when hp=hplim rise=1
+let tau_us = 1/(2*pi*fhp)*1e6
+echo "slicer_tau_us = $&tau_us"
+.endc
+.end
