@@ -1,0 +1,157 @@
+# ganilo — design notes
+
+Each design failure met while building the IP: what failed, the figure that
+showed it (with its run), the cause, the fix. Block runs named `block deck`
+were made on the block alone, with ideal bias and loads, in the designers'
+run folders (not in the repository); runs named `signoff sim` were made on the
+whole top through the project's configuration.
+
+## First cut (issue 2)
+
+### Oscillator, injection pair, tank
+
+1. **Band too low.** The first oscillator reached only 59.9 GHz at vtune 0.4 V
+   (block deck `tune_tt`, tt). Cause: the tank held ~55 fF differential
+   against the 34 fF planned (HBTs, neutralised injector, loads, varactor
+   minimum). Fix: tank inductor 2 × 78 pH, Nx = 1 oscillator pair, Nx = 3
+   injector, varactor L = 0.3 µm.
+2. **Injector loaded the tank.** 0.9 mS differential, leaving 343 Ω for the
+   rest of the tank (block deck `ac_tt`, tt). Cause: the npn13G2's total Cbc
+   is ~7 fF, not 4; the neutralising capacitors were too small. Fix:
+   neutralising capacitors of 7 fF; the injector's conductance is now ~0.
+3. **Tail current short at ss_cold.** 1.52 mA instead of 2 mA (block deck
+   `dcop_ss_cold`). Cause: channel-length modulation of the sg13_lv tail at
+   0.16 V against its diode at 0.45 V. Fix: mirror ratio 25; 1.87–2.62 mA over
+   the corners accepted.
+4. **Frequency drift after start-up, in the block.** 200 MHz over 10 ns (block
+   deck `drift_tt`, tt). Cause: the tail node steps up 85 mV at start-up and
+   kicks the mirror gate through Cgd; the varactor gate bias added a ~4 ns
+   tail. Fix: tail L = 0.3 µm, varactor gate resistors 13.5 kΩ behind 60 fF;
+   within 3 MHz in 3 ns on the block.
+5. **Amplitude-steering nmos broke ff_cold.** ff_cold stopped oscillating
+   (block deck `tune_ff_cold_M3`). Cause: sub-threshold current steering is
+   exponential across corners. Fix: removed.
+6. **Kit MOS current depends on finger width.** A 470 µm pmos gave 299 µA in
+   16 fingers and 867 µA in 48 (block deck `char/pm3`, tt). Cause: 29 µm
+   fingers lie outside the model's range of validity. Fix: every finger
+   ≤ 10 µm.
+7. **Start-up loop gain below 2 at ss_hot** (open). 1.59–1.91 over the codes
+   (block deck `final_ac_ss_hot`). Cause: the inductor's Q = 10 at 2 × 78 pH
+   dominates a 370–460 Ω tank, and the Nx = 1 pair is degenerated. Not fixed:
+   needs ~3 mA of tail or a larger L; the core still starts at every corner.
+8. **Locking range and injection current short** (open). i_inj 31 µA and
+   Δf_L ≈ 74 MHz at tt against ≥ 45 µA and ≥ 140 MHz (block decks
+   `final_iinj_tt`, `lock_tt`). Cause: the 50 Ω source drives a ~90 Ω
+   capacitive base; the best injector found at 3.5 mA gave ~42 µA. Not fixed.
+
+### Mixer and baseband amplifier
+
+9. **Output common mode collapsed.** 0.20 V at ss_cold (first bbamp, block
+   decks `stab`/`op_margins`, ss_cold). Cause: the CMFB sensed at the divider
+   taps (β = 0.22) with ~3× loop gain, against sinks that did not track the
+   pmos currents. Fix: sense the outputs directly with nmos pairs; sinks set
+   from a copy of the pmos branch currents at matched Vsd.
+10. **Compression at −30 dBm.** −30 dBm read 0.70 dB below −45 dBm with a
+    pmos cascode on top (block deck `conv`, tt). Cause: ±0.11 V a side was
+    budgeted; 0.41 V differential is ±0.2 V a side. Fix: no pmos cascode,
+    output common mode centred; within 0.3 dB at every corner.
+11. **IF settling too slow.** τ = 1.95 ns with a 640 µm input pair (block
+    deck `conv`, tt). Cause: ~1.2 pF of input capacitance (overlap and
+    Miller) against R_mix ≈ 1.6 kΩ. Fix: input pair 200 µm (0.5 pF), mixer
+    replica 24 µm (R_mix ≈ 0.95 kΩ), at the cost of bandwidth and ~0.5 dB of
+    mixer gain.
+12. **Input pair offset at L = 0.13 µm.** 0.70 mV from the input pair alone
+    (block deck `offset`, 12 seeds, tt). Cause: the kit's absolute gate-length
+    draw dominates at short L. Fix: L = 0.2 µm (σ 0.98 mV for the whole
+    bbamp, 20 seeds, tt).
+13. **Outputs stuck low.** 0.16 V with 0.9 mA in the sinks (block deck
+    `op_margins`, tt). Cause: the current-copy device had 4 µm fingers, the
+    sinks 17 µm (see note 6). Fix: the copy is one finger of the sinks' width.
+
+### Slicer, bias
+
+14. **Single-stage StrongARM.** All-ones decisions at ss_cold, and ±3 to
+    ±14 mV of hysteresis at tt (block decks `r_ssc`, `q_*`). Cause: outputs
+    start at 0 V, so regeneration waits for the pmos threshold, and the SR
+    latch keeps the old state when the comparator does not resolve in time.
+    Fix: a two-stage (double-tail) comparator with the threshold pair kept.
+15. **Second-stage offset.** The latch's nmos referred 1.44 mV per mV to the
+    input with one shared integrator node (block decks `sens_base_*`, tt).
+    Cause: the latch pair is fully on at the start while the pull-ups are
+    still in triode; two pairs on one node leave stage 1 a gain of ~2. Fix,
+    partial: split integrators (gain ~5) and a larger latch pair; σ 3.7 mV
+    (20 seeds, tt) against the architecture's 1.6 mV (open).
+16. **Pseudo-resistor time constant spread.** 10.7 µs at ff_cold against
+    30 µs at tt (block deck `tau_*`, first version). Cause: narrow-width Vth
+    shift and short-channel mismatch between the replica and the
+    pseudo-resistors. Fix: replica of 0.15 µm fingers at 2 µm; 125–230 µs.
+17. **Bias outputs high.** 112–132 µA instead of 100 µA (block deck
+    `bias_*`). Cause: the nmos mirror at 0.74 V Vds against 0.33 V in its
+    reference. Fix: stacked-diode cascode; 96–103 µA.
+
+### Integration (whole top)
+
+18. **The DAC doubled every bench's time.** The two-level string DAC (70
+    switches, 118 MOS with its decoding) took the top from 2.5 to 4.5 ms a
+    time point (`signoff sim … t1`, tt, 14,222 points; kit PSP costs ~4.6 µs
+    a MOS a Newton iteration, ~3.8 iterations a point). Cause: every transient
+    bench carries the whole top (design review R8). Fix: an R-2R ladder with
+    CMOS leg drivers, 32 MOS; its 1-LSB settling (12.9 ns at tt, `dac` bench)
+    misses the 8 ns own row, as the string's did (8.4 ns); see signoff/pending.
+    The bias cell's 4-unit mirror groups became one instance each (22 → 9
+    MOS).
+19. **Frequency dragged for ~10 ns after start-up in the top.** f0 at code
+    128 fell from 62.61 to 62.32 GHz between 1.5 and 12 ns (a settling deck
+    on the top, tt); with an ideal vtune source it settled within 5 MHz by
+    3 ns. Cause: while the amplitude builds, the varactors' even-order charge
+    lands on vtune, whose only path is the DAC's 15 kΩ (+11 mV, τ ≈ 2.5 ns).
+    Fix, in the benches: `start_hold` (benches/stimulus.inc) holds vtune on
+    100 pF through 1 kΩ until 1.5 ns; then within 6 MHz by 2 ns. The circuit
+    itself keeps the effect after every start.
+20. **Baseband polarity.** A locked burst moved bbp − bbn negative (−28 mV,
+    `signoff sim … lock`, tt). Cause: the LO phase against the RF at the
+    mixer. Fix: the top crosses the IF into the bbamp.
+21. **A carrier above f0 gave ~4 dB less '1' than one below it.** Gain of a
+    −50 dBm burst at f0 + 25 MHz 16.0 dB, at f0 − 25 MHz 20.1 dB (a scratch
+    copy of the lock bench with 20 ns bursts at 0.5 ps, `signoff sim`, tt);
+    the `gain` row missed at tt, ss_cold and ff_cold in the first whole run.
+    Cause: the injected current lags the pin voltage by ~30° (the base
+    network and the transit time), so at lock the LO lags the RF at the
+    mixer and the '1' is cos(θ + φ_Adler): cos 48° above f0, cos 12° below.
+    Tried: a smaller input MIM (16.6/21.1 dB: less injection, larger Adler
+    phase); 200 and 400 Ω in series with the mixer's RF side (16.9/18.3 and
+    15.2/15.2 dB: the phase evens out, but the switches' resistance divides
+    the signal). Fix: the injection pair's emitters degenerated by 33 Ω each
+    and joined by 90 fF, a phase lead at 60 GHz: 18.9/21.0 dB at tt,
+    18.9/21.1 at ss_cold, 19.5/21.7 at ff_cold (same deck). 66 Ω gave 19.4 dB
+    at tt, but its 0.1 V drop took the replica's pmos out of saturation at
+    ss_cold (−33.5 mV, `dcop` bench); at 33 Ω the old pmos still missed by
+    5.3 mV, so the pmos mirror is twice as wide: +19.3 mV.
+22. **Trapezoidal rule stopped in two benches.** "Timestep too small" in an
+    oscillator npn13G2 at slicer ff_cold mismatch sample 1 and at range tt
+    (first whole run, trap, reltol 1e-4); gear with reltol 1e-4 stopped so in
+    flat at ff_cold, −30 dBm. Gear with reltol 1e-3 ran both (`signoff sim …
+    slicer --corner ff_cold --samples 2`, `… range --corner tt`) but puts f0
+    0.9% low at 0.5 ps (f0 61.16 GHz at tt in the chain deck under gear,
+    61.71 GHz in a scratch copy of the lock deck under trap).
+    Fix: trap stays for every deck; slicer and range switch to gear with
+    reltol 1e-3 in their own control blocks, where the carrier is placed
+    from f0 measured in the same deck with the same method.
+23. **A '1' after zeros read 0 in the chain.** 2 wrong bits at tt and
+    ss_cold in the first whole run (trap), 3 at tt under gear (bits 6, 8 and
+    14, each the '1' after one or two zeros; `signoff sim … chain`). Causes:
+    (a) the deck read each bit at its last clock edge as if the receiver had
+    no delay, while the mixer's IF pole, the bbamp and the slicer delay the
+    baseband by ~1 ns, so that decision saw the baseband ~2.7 ns into a
+    4 ns bit; the data deck already read one clock later. (b) Over 8 ns of
+    zeros the oscillator runs free at f0, 25 MHz from the carrier, and slips
+    ~70°; the weak injection (note 8) re-locks it in ~2–3 ns. Fix for (a):
+    both decks read a bit `lat` = 1 clock after its last edge, one constant
+    in benches/stimulus.inc: 0 wrong bits at tt, with the old injector and
+    with the new one (note 21). (b) is open: 2 wrong bits at ss_cold (bits
+    6 and 14), 0 at ss_hot (`signoff sim … chain` at each corner); it needs
+    the locking range of design review R6.
+24. **Code 0 above 59 GHz at ff_cold after the injector change.** 59.01 GHz
+    (`signoff sim … tune --corner ff_cold`, 79.5 pH): the degenerated
+    injector's collectors load the tank a little less (+0.15% at tt, +0.34%
+    at ff_cold). Fix: tank inductor 2 × 80.5 pH (−0.6% in frequency).
