@@ -83,6 +83,15 @@ The table of time points and minutes at tt is filled from the same run.
   two-level string (118 MOS with its decoding): the string doubled the time of
   every bench (design notes, 18). It keeps full overdrive and monotonicity;
   its 1-LSB settling misses the 8 ns own row, as the string's did.
+- **inj_gm**'s emitters are degenerated (33 Ω each, 90 fF between them): a
+  phase lead at 60 GHz that puts the LO nearly in phase with the RF at the
+  mixer, worth ~3 dB of gain above f0 (design notes, 21).
+- **Wire loads** in the top are estimates of the wires between blocks and
+  stay once osc_core and mixer are drawn (second review of the plan, case 5).
+- **Reading the bits**: chain and data read each bit one clock after its
+  last clock edge, the receiver's ~1 ns latency (design notes, 23).
+- **Integration method**: trapezoidal everywhere but in `slicer` and
+  `range`, which switch to gear where trap stopped (design notes, 22).
 - **Locking range** is searched in a bench of its own, `range`, so that it runs
   beside `lock` instead of after it; `lock` runs bursts of 30 ns (±25 MHz) and
   50 ns (±40 MHz), each 10 ns longer than its limit plus the 5 ns final window

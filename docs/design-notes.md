@@ -155,3 +155,12 @@ whole top through the project's configuration.
     (`signoff sim … tune --corner ff_cold`, 79.5 pH): the degenerated
     injector's collectors load the tank a little less (+0.15% at tt, +0.34%
     at ff_cold). Fix: tank inductor 2 × 80.5 pH (−0.6% in frequency).
+25. **Slicer row missed at ff_cold.** 3 of the 10 ff_cold mismatch samples
+    (first CI run on a clean clone, `slicer` bench): sample 5 made 5 wrong
+    decisions with a 27 mV '1' at the bbamp output, and samples 2 and 7
+    stopped with "timestep too small" in an oscillator npn13G2 under gear
+    (at 14.5 ns and 2.5 ns). Every sample at tt, ss_cold and ss_hot decided
+    without error. Causes: the slicer's untrimmed offset (σ 3.7 mV against
+    the architecture's 1.6 mV, note 15) against a 12 mV threshold; the VBIC
+    model at ff_cold, where the pair swings hardest. Open: in
+    signoff/pending.
