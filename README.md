@@ -28,7 +28,59 @@ sweep logic, the model, the layouts and the datasheet come later and stand in
 
 ## Results
 
-The table of every row at every corner is filled from the CI run (`.ci/run` on a clean clone) in the commit that follows it.
+Every row at every corner from the last whole run: `.ci/run` on a clean
+clone of commit 084490f (2026-12-22; `signoff run signoff/ganilo.toml`, all
+four corners, the slicer row with 10 mismatch samples at each). For a row
+with a minimum only, the least value at each corner; with a maximum only,
+the greatest; the slicer's figure is wrong decisions per sample. "no
+figure": ngspice stopped with "timestep too small" in an oscillator
+npn13G2 in that run (design notes, 26); those figures come from the run's
+logs, the rest from its values table. "pending": in `signoff/pending`, with
+its reason.
+
+That run ended **SIGNOFF FAIL**: flat50, flat30 and lock_flag, which have
+no figure at ff_cold, were not yet on the pending list. They are now, in
+the commit after it; the whole run has not been repeated since, and two
+whole runs of the same sources gave the same figures.
+
+| row | limit | unit | tt | ss_cold | ss_hot | ff_cold | state |
+|---|---|---|---|---|---|---|---|
+| f_code0 | ≤ 59 | GHz | 57.7 | 57 | 56.4 | 58.6 | met |
+| f_code255 | ≥ 63 | GHz | 65.6 | 64.8 | 63.7 | 67 | met |
+| span16 | ≤ 800 | MHz | 578 | 580 | 539 | 611 | met |
+| lock25 | ≤ 20 | ns | 7.14 | 10.9 | 8.69 | 9.22 | met |
+| lock40 | ≤ 40 | ns | 13.2 | 9.68 | 15.6 | 9.02 | met |
+| gain | ≥ 18 | dB | 19.2 | 19.4 | 19.7 | 19.5 | met |
+| flat50 | ≥ -1 ≤ 1 | dB | -0.308 | -0.129 | -0.034 | no figure | pending |
+| flat30 | ≥ -1 ≤ 1 | dB | 0.201 | 0.137 | -0.123 | no figure | pending |
+| slicer | ≤ 0 | decisions | 0 | 0 | 0 | 5 (sample 5); no figure (samples 2, 7) | pending |
+| acquisition | ≤ 10 | us | — | — | — | — | pending: no bench yet |
+| power | ≤ 16 | mW | 10.9 | — | — | — | met |
+| function | ≤ 0 | bits | 0 | 2 | 0 | no figure | pending |
+| lock_flag | ≥ 1 | flag | 1 | 1 | 1 | no figure | pending |
+| stability_dm | ≥ 45 | degrees | 104 | 99.3 | 111 | 100 | met |
+| stability_cm | ≥ 45 | degrees | 110 | 110 | 117 | 107 | met |
+| model_gain | ≥ -1.5 ≤ 1.5 | dB | — | — | — | — | pending: no bench yet |
+| logic_bench | ≤ 0 | checks | — | — | — | — | pending: no bench yet |
+| logic_reset | ≤ 0 | outputs | — | — | — | — | pending: no bench yet |
+| flow_drc | ≤ 0 | violations | — | — | — | — | pending: no bench yet |
+| setup_slow | ≥ 0 | ns | — | — | — | — | pending: no bench yet |
+| hold_slow | ≥ 0 | ns | — | — | — | — | pending: no bench yet |
+| setup_fast | ≥ 0 | ns | — | — | — | — | pending: no bench yet |
+| hold_fast | ≥ 0 | ns | — | — | — | — | pending: no bench yet |
+| cover57 | ≤ 57 | GHz | 57.7 | 57 | 56.4 | 58.6 | stretch, gates nothing |
+| cover64 | ≥ 64 | GHz | 65.6 | 64.8 | 63.7 | 67 | stretch, gates nothing |
+| rate1g | ≤ 0 | bits | 15 | 13 | 13 | 9 | stretch, gates nothing |
+| lock_range | ≥ 110 | MHz | no figure | 60 | 60 | 80 | pending |
+| bbamp_bw | ≥ 300 | MHz | 588 | 546 | 510 | 679 | met |
+| slicer_tau | ≥ 100 | us | 173 | 131 | 229 | 125 | met |
+| lo_offset_sweep | ≤ 3 | mV | 14.2 | 14.5 | 3.49 | 25.2 | pending |
+| hbt_vbc | ≥ 0 | mV | 398 | 399 | 407 | 393 | met |
+| mos_sat | ≥ 0 | mV | 102 | 19.3 | 40.9 | 123 | met |
+| dac_lsb | ≤ 8 | ns | 12.9 | 14.2 | 14.4 | 11.5 | pending |
+| dac_fs | ≤ 30 | ns | 17 | 18.6 | 18.9 | 15.1 | met |
+| dac_mono | ≤ 0 | codes | 0 | 0 | 0 | 0 | met |
+| dac_current | ≤ 50 | uA | 37.5 | 30.9 | 30.3 | 46.2 | met |
 
 ## On a fresh machine
 
@@ -52,7 +104,26 @@ levels, V̂_src, threshold, clock, source, start-up aids). Every deck carries
 the whole top (`spice/ganilo.spice`), so a time point costs ~2.5 ms (124 MOS
 at ~4.6 µs a Newton iteration, ~3.8 iterations a point: design review R8).
 
-The table of time points and minutes at tt is filled from the same run.
+Minutes at tt are wall time in that CI run, with eight runs at a time on
+eight cores; time points are each run's stop time over tmax, summed over
+the runs of the deck (the simulator takes at least that many).
+
+| bench | runs of the deck | time points | tmax | minutes at tt |
+|---|---|---|---|---|
+| tune | 33 codes | 533,000 | 0.25 ps | 30 |
+| lock | f0, then 4 bursts | 712,000 | 0.25 ps | 38 |
+| range | f0, then 6 bursts | 399,000 | 0.5 ps | 22 |
+| flat | f0, then 3 bursts | 103,000 | 0.5 ps | 6 |
+| slicer | f0, then 1 burst; 10 samples | 101,000 a sample | 0.5 ps | 5 a sample |
+| chain | f0, then 1 burst | 232,000 | 0.5 ps | 12 |
+| data | f0, then 1 burst | 212,000 | 0.5 ps | 11 |
+| dac | 1 transient and 256 operating points | 56,000 | 10 ps | 0.5 |
+| stab | 6 AC sweeps | 1,550 frequencies | — | < 0.1 |
+| dcop | 1 operating point | — | — | < 0.1 |
+
+`make test` took 6091 s (101 minutes) in that run, against the 30 minutes
+planned (design review R8, open): the lock bench at 0.25 ps and the slicer's
+40 runs set the length, and the own row `lock_range` runs last.
 
 ## Interface
 

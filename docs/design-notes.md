@@ -134,9 +134,10 @@ whole top through the project's configuration.
     slicer --corner ff_cold --samples 2`, `… range --corner tt`) but puts f0
     0.9% low at 0.5 ps (f0 61.16 GHz at tt in the chain deck under gear,
     61.71 GHz in a scratch copy of the lock deck under trap).
-    Fix: trap stays for every deck; slicer and range switch to gear with
-    reltol 1e-3 in their own control blocks, where the carrier is placed
-    from f0 measured in the same deck with the same method.
+    Fix, partial: trap stays for every deck; slicer and range switch to
+    gear with reltol 1e-3 in their own control blocks, where the carrier is
+    placed from f0 measured in the same deck with the same method. Both
+    still stop in the CI run (note 26).
 23. **A '1' after zeros read 0 in the chain.** 2 wrong bits at tt and
     ss_cold in the first whole run (trap), 3 at tt under gear (bits 6, 8 and
     14, each the '1' after one or two zeros; `signoff sim … chain`). Causes:
@@ -164,3 +165,16 @@ whole top through the project's configuration.
     the architecture's 1.6 mV, note 15) against a 12 mV threshold; the VBIC
     model at ff_cold, where the pair swings hardest. Open: in
     signoff/pending.
+26. **The simulator stops at ff_cold (open).** In the CI run (`.ci/run` on a
+    clean clone of 084490f, and the same in the run before it) ngspice
+    stopped with "timestep too small" in an oscillator npn13G2 (VBIC) in
+    flat at ff_cold (11.5 ns, trap), chain at ff_cold (65.5 ns, trap),
+    slicer at ff_cold samples 2 and 7 (gear) and range at tt (29 ns, gear),
+    so flat50, flat30, lock_flag and function have no figure at ff_cold and
+    lock_range none at tt. The same decks ran at ff_cold before the last
+    inductor and injector changes (79.5 pH: flat −0.19/0.31 dB, chain 0
+    wrong bits, `signoff sim`), so the stop moves with small changes of the
+    circuit. Cause not found yet: the cross-coupled pair swings hardest at
+    ff_cold, and the kit's VBIC has a self-heating node (tools notes: it
+    stalls near zero current and at cold). Open, in signoff/pending; the
+    next step is a deck that reproduces the stop alone.
