@@ -40,8 +40,9 @@ its reason.
 
 That run ended **SIGNOFF FAIL**: flat50, flat30 and lock_flag, which have
 no figure at ff_cold, were not yet on the pending list. They are now, in
-the commit after it; the whole run has not been repeated since, and two
-whole runs of the same sources gave the same figures.
+the commit after it. The whole run has not been repeated since; an earlier
+run of the same sources (commit c8015fd, stopped by hand before range and
+data ended) gave the same figures in every bench that it finished.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
