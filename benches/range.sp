@@ -31,7 +31,8 @@ xhold xg.vtune start_hold thold=1.5n
 option numdgt=10
 * Gear with reltol 1e-3 in this deck: the trapezoidal rule with reltol 1e-4
 * stopped with "timestep too small" in an oscillator npn13G2 (range tt, at
-* 15.5 ns, signoff run). Gear's frequency error (about -0.9% at 0.5 ps)
+* 15.5 ns, in the first whole signoff run; gear still stopped at tt, 29 ns, in
+* the CI run of commit 084490f: design notes, 26). Gear's frequency error (about -0.9% at 0.5 ps)
 * cancels here: the carrier is placed from f0 measured in this deck with the
 * same method.
 option method=gear reltol=1e-3

@@ -39,7 +39,7 @@ xhold xg.vtune start_hold thold=1.5n
 option numdgt=10
 * Gear with reltol 1e-3 in this deck: the trapezoidal rule with reltol 1e-4
 * stopped with "timestep too small" in an oscillator npn13G2 (slicer ff_cold,
-* mismatch sample 1, at 39 ns, signoff run). Gear's frequency error (about
+* mismatch sample 1, at 39 ns, in the first whole signoff run). Gear's frequency error (about
 * -0.9% at 0.5 ps) cancels here: the carrier is placed from f0 measured in
 * this deck with the same method.
 option method=gear reltol=1e-3

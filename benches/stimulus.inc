@@ -15,9 +15,9 @@
 * third of the '1' step the plan expected at -50 dBm (35 mV, 22 dB). The first
 * cut's typical '1' at f0 + 25 MHz was ~24 mV before the injector's phase
 * lead (`signoff sim signoff/ganilo.toml slicer --corner tt --samples 0`;
-* design notes, 21), so 12 mV left the '0' more margin than the weakest '1'. The threshold pins sit at a
-* common mode that tracks vdd: 0.3 vdd, the slicer's input common mode (its
-* pmos integrators).
+* design notes, 21), so 12 mV left the '0' more margin than the weakest '1'.
+* The threshold pins sit at a common mode that tracks vdd: 0.3 vdd, the
+* slicer's input common mode (its pmos integrators).
 .param vthr = 12m
 .param thcm_k = 0.3
 .param vthp = 'thcm_k*vdd + vthr/2'

@@ -1,8 +1,9 @@
 ganilo tune: free-running frequency against DAC code
 * Measures the free-running frequency f0 at codes 0, 8, ..., 248 and 255, with
 * the RF source connected at zero amplitude and the oscillator started by a
-* sub-mV kick (vtune held while it starts: stimulus.inc, start_hold); benches/tune_span.py takes the steepest 16 codes from a cubic
-* through these points. Rows f_code0, f_code255, span16, cover57, cover64.
+* sub-mV kick (vtune held while it starts: stimulus.inc, start_hold);
+* benches/tune_span.py takes the steepest 16 codes from a cubic through
+* these points. Rows f_code0, f_code255, span16, cover57, cover64.
 * At each code it also takes the baseband amplifier's output with no carrier
 * (LO self-mixing through the pins' leakage, second review of the plan, case
 * 3), averaged over the counted periods, and prints its change over the codes
