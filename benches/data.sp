@@ -1,91 +1,96 @@
 ganilo data: a 1 Gb/s OOK pattern at -50 dBm (stretch row rate1g)
-* Code held at 128 by the bench. Trim search: f0 at code 128 with the source
-* at zero amplitude, then one -50 dBm burst at f0 + 25 MHz: a 30 ns preamble
-* of ones, then 64 bits at 1 Gb/s (zero runs of at most 4 bits). Bit b spans
-* one clock period; the mixer, the bbamp and the coupling delay the baseband
-* by ~1 ns, so the bit is judged at the edge `lat` periods after its own
-* (the receiver's latency, stimulus.inc). The deck reads q 0.75 ns after each
-* rising edge and compares each bit's decision with the envelope sent.
+* ==========================================================================
+* data.sp   a 1 Gb/s OOK pattern at -50 dBm
+* ==========================================================================
 .include benches/stimulus.inc
 .include spice/ganilo.spice
 
-.param code = 128
-.param vsig = 0                $ source open-circuit peak, set per run
-.param fcar = 60g              $ carrier, set per run
-.param gpic = 0                $ coupled slicer inputs at t = 0, set per run
-.param gnic = 0
-.param ton = 2.5n                $ burst 50% edge: oscillator started and settled
-.param tdata = 32n             $ end of the 30 ns preamble, first bit
-.param tbit = 1n               $ 1 Gb/s
-.param nbit = 64
-.csparam ton = ton
-.csparam tdata = tdata
-.csparam tbit = tbit
-.csparam nbit = nbit
-.csparam lat = lat
-.csparam tclk = tclk
+.param vsig  = 0
+.param fcar  = 60g
+.param gpic  = 0
+.param gnic  = 0
+* first bit, after a 20 ns preamble
+.param tdata = 24n
+.param tbit  = 1n
+.param nbit  = 64
+.csparam tstart = tstart
+.csparam tdata  = tdata
+.csparam tbit   = tbit
+.csparam nbit   = nbit
+.csparam lat    = lat
+.csparam tclk   = tclk
 .csparam vs_m50 = vs_m50
-.csparam tmaxf = tmax_s
-.csparam vsup = vdd
+.csparam tmaxf  = tmax
+.csparam rtol   = rtol
+.csparam vsup   = vdd
 
-vdd  vdd 0 {vdd}
-xctl iref thp thn clk vdd bench_ctl
-xcode d7 d6 d5 d4 d3 d2 d1 d0 code_pins code={code}
+* ---- DUT and fixtures -----------------------------------------------------
+vdd    vdd  0  {vdd}
+xctl   iref thp thn clk vdd  bench_ctl
+xdac   vtune  dac_hold  code=128
 * preamble, then the 64 bits 1010001000011000100001000011001000100001111111000011111001010111
-venv env 0 pwl(0 0 {ton-tenv/2} 0 {ton+tenv/2} 1 {tdata+1*tbit-tenv/2} 1
-+ {tdata+1*tbit+tenv/2} 0 {tdata+2*tbit-tenv/2} 0 {tdata+2*tbit+tenv/2} 1
-+ {tdata+3*tbit-tenv/2} 1 {tdata+3*tbit+tenv/2} 0 {tdata+6*tbit-tenv/2} 0
-+ {tdata+6*tbit+tenv/2} 1 {tdata+7*tbit-tenv/2} 1 {tdata+7*tbit+tenv/2} 0
-+ {tdata+11*tbit-tenv/2} 0 {tdata+11*tbit+tenv/2} 1 {tdata+13*tbit-tenv/2} 1
-+ {tdata+13*tbit+tenv/2} 0 {tdata+16*tbit-tenv/2} 0 {tdata+16*tbit+tenv/2} 1
-+ {tdata+17*tbit-tenv/2} 1 {tdata+17*tbit+tenv/2} 0 {tdata+21*tbit-tenv/2} 0
-+ {tdata+21*tbit+tenv/2} 1 {tdata+22*tbit-tenv/2} 1 {tdata+22*tbit+tenv/2} 0
-+ {tdata+26*tbit-tenv/2} 0 {tdata+26*tbit+tenv/2} 1 {tdata+28*tbit-tenv/2} 1
-+ {tdata+28*tbit+tenv/2} 0 {tdata+30*tbit-tenv/2} 0 {tdata+30*tbit+tenv/2} 1
-+ {tdata+31*tbit-tenv/2} 1 {tdata+31*tbit+tenv/2} 0 {tdata+34*tbit-tenv/2} 0
-+ {tdata+34*tbit+tenv/2} 1 {tdata+35*tbit-tenv/2} 1 {tdata+35*tbit+tenv/2} 0
-+ {tdata+39*tbit-tenv/2} 0 {tdata+39*tbit+tenv/2} 1 {tdata+46*tbit-tenv/2} 1
-+ {tdata+46*tbit+tenv/2} 0 {tdata+50*tbit-tenv/2} 0 {tdata+50*tbit+tenv/2} 1
-+ {tdata+55*tbit-tenv/2} 1 {tdata+55*tbit+tenv/2} 0 {tdata+57*tbit-tenv/2} 0
-+ {tdata+57*tbit+tenv/2} 1 {tdata+58*tbit-tenv/2} 1 {tdata+58*tbit+tenv/2} 0
-+ {tdata+59*tbit-tenv/2} 0 {tdata+59*tbit+tenv/2} 1 {tdata+60*tbit-tenv/2} 1
-+ {tdata+60*tbit+tenv/2} 0 {tdata+61*tbit-tenv/2} 0 {tdata+61*tbit+tenv/2} 1
-+ {tdata+64*tbit-tenv/2} 1 {tdata+64*tbit+tenv/2} 0)
-xsrc rfp rfn env rf_src vs={vsig} fc={fcar}
-xg rfp rfn d7 d6 d5 d4 d3 d2 d1 d0 clk thp thn q qb iref vdd 0 ganilo
-ikick xg.tn xg.tp pulse(0 {ikick} 10p 0.5p 0.5p 0.5p 1)
-xhold xg.vtune start_hold thold=1.5n
-* coupled slicer inputs at the start of each run (stimulus.inc)
-.ic v(xg.xslc.gp)={gpic} v(xg.xslc.gn)={gnic}
+benv   env  0  v = edge(tstart) - edge(tdata+1*tbit) + edge(tdata+2*tbit)
++                 - edge(tdata+3*tbit) + edge(tdata+6*tbit)
++                 - edge(tdata+7*tbit) + edge(tdata+11*tbit)
++                 - edge(tdata+13*tbit) + edge(tdata+16*tbit)
++                 - edge(tdata+17*tbit) + edge(tdata+21*tbit)
++                 - edge(tdata+22*tbit) + edge(tdata+26*tbit)
++                 - edge(tdata+28*tbit) + edge(tdata+30*tbit)
++                 - edge(tdata+31*tbit) + edge(tdata+34*tbit)
++                 - edge(tdata+35*tbit) + edge(tdata+39*tbit)
++                 - edge(tdata+46*tbit) + edge(tdata+50*tbit)
++                 - edge(tdata+55*tbit) + edge(tdata+57*tbit)
++                 - edge(tdata+58*tbit) + edge(tdata+59*tbit)
++                 - edge(tdata+60*tbit) + edge(tdata+61*tbit)
++                 - edge(tdata+64*tbit)
+xsrc   rfp  rfn  env  rf_src  vs={vsig}  fc={fcar}
+xr     rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
+bkick  xr.tn  xr.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
+* coupled slicer inputs at their long-run state (stimulus.inc)
+.ic v(xr.xslc.gp)={gpic} v(xr.xslc.gn)={gnic}
 
 .control
-option numdgt=10
+option numdgt=10 reltol=$&rtol
 let f0 = 0
 
-* ---- operating point of the coupled slicer inputs
+* ---- operating point of the coupled slicer inputs ------------------------
 let gpop = 0
 let gnop = 0
 let gpst = 0
 let gnst = 0
 op
-let gpop[0] = v(xg.xslc.gp)
-let gnop[0] = v(xg.xslc.gn)
+let gpop[0] = v(xr.xslc.gp)
+let gnop[0] = v(xr.xslc.gn)
 destroy all
 
-* ---- f0 and the settled RF-off state (source at zero amplitude)
+* ---- f0 and the settled RF-off state -------------------------------------
 alterparam vsig = 0
 alterparam gpic = $&gpop
 alterparam gnic = $&gnop
 reset
-save v(xg.tp) v(xg.tn) v(xg.xslc.gp) v(xg.xslc.gn)
-let tstop = 8n
+save v(xr.tp) v(xr.tn) v(xr.xslc.gp) v(xr.xslc.gn)
+let tstop = tstart + 2n
 tran $&tmaxf $&tstop 0 $&tmaxf
-let vd = v(xg.tp) - v(xg.tn)
-meas tran ta when vd=0 rise=1 td=$&ton
-meas tran tb when vd=0 rise=101 td=$&ton
-let f0[0] = 100/(tb - ta)
-meas tran gps avg v(xg.xslc.gp) from=6n to=8n
-meas tran gns avg v(xg.xslc.gn) from=6n to=8n
+let tlast = time[length(time) - 1]
+if tlast lt tstop*0.999999
+  echo "ERROR: f0 run stopped at $&tlast s"
+  quit 1
+end
+let vd = v(xr.tp) - v(xr.tn)
+let ta = -1
+let tb = -1
+let gps = -99
+let gns = -99
+let tg = tstop - 1n
+meas tran ta when vd=0 rise=1 td=$&tstart
+meas tran tb when vd=0 rise=61 td=$&tstart
+meas tran gps avg v(xr.xslc.gp) from=$&tg to=$&tstop
+meas tran gns avg v(xr.xslc.gn) from=$&tg to=$&tstop
+if ta lt 0 or tb lt 0 or gps eq -99 or gns eq -99
+  echo "ERROR: f0 run: a measure failed"
+  quit 1
+end
+let f0[0] = 60/(tb - ta)
 let gpst[0] = gps
 let gnst[0] = gns
 let f0_ghz = f0/1e9
@@ -95,7 +100,7 @@ echo "f0_ghz = $&f0_ghz"
 echo "coupled slicer inputs move by $&dgp mV and $&dgn mV from the operating point to RF off"
 destroy all
 
-* ---- the burst at f0 + 25 MHz
+* ---- the burst at f0 + 25 MHz ---------------------------------------------
 let fc = f0 + 25e6
 let tend = tdata + nbit*tbit + 2n
 let gpi = 2*gpop - gpst
@@ -107,6 +112,11 @@ alterparam gnic = $&gni
 reset
 save v(q) v(env)
 tran $&tmaxf $&tend 0 $&tmaxf
+let tlast = time[length(time) - 1]
+if tlast lt tend*0.999999
+  echo "ERROR: burst stopped at $&tlast s"
+  quit 1
+end
 
 * decisions: q read 0.75 ns after each rising clock edge (tclk/2 + k*tclk)
 let nclk = floor((tend - tclk)/tclk)
@@ -114,7 +124,12 @@ let dec = vector(nclk)
 let k = 0
 while k lt nclk
   let tr = tclk/2 + k*tclk + 0.75n
+  let qk = -1
   meas tran qk find v(q) at=$&tr
+  if qk lt -0.5
+    echo "ERROR: decision at $&tr s not read"
+    quit 1
+  end
   let dec[k] = qk gt vsup/2
   let k = k + 1
 end
@@ -124,7 +139,12 @@ let errors = 0
 let b = 0
 while b lt nbit
   let tmid = tdata + (b + 0.5)*tbit
+  let envb = -1
   meas tran envb find v(env) at=$&tmid
+  if envb lt -0.5
+    echo "ERROR: envelope of bit $&b not read"
+    quit 1
+  end
   let sent = envb gt 0.5
   let klast = floor((tdata + (b + 1)*tbit - tclk/2)/tclk - 1e-6) + lat
   let got = dec[klast]

@@ -10,13 +10,12 @@ ganilo dcop: headroom at the operating point (design review R1)
 .include benches/stimulus.inc
 .include spice/ganilo.spice
 
-.param code = 128
 vdd  vdd 0 {vdd}
 xctl iref thp thn clk vdd bench_ctl
-xcode d7 d6 d5 d4 d3 d2 d1 d0 code_pins code={code}
+xdac vtune dac_hold code=128
 venv env 0 0
 xsrc rfp rfn env rf_src vs=0 fc=60g
-xg rfp rfn d7 d6 d5 d4 d3 d2 d1 d0 clk thp thn q qb iref vdd 0 ganilo
+xg rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
 
 .control
 option numdgt=10

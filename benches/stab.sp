@@ -25,13 +25,12 @@ ganilo stab: stability of the baseband amplifier's loops, and its bandwidth
 .include benches/stimulus.inc
 .include spice/ganilo.spice
 
-.param code = 128
 vdd  vdd 0 {vdd}
 xctl iref thp thn clk vdd bench_ctl
-xcode d7 d6 d5 d4 d3 d2 d1 d0 code_pins code={code}
+xdac vtune dac_hold code=128
 venv env 0 0
 xsrc rfp rfn env rf_src vs=0 fc=60g
-xg rfp rfn d7 d6 d5 d4 d3 d2 d1 d0 clk thp thn q qb iref vdd 0 ganilo
+xg rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
 iip 0 xg.ifp dc 0 ac 0
 iin 0 xg.ifn dc 0 ac 0
 * slicer coupling: an AC current into the bbamp outputs (second issue of the
@@ -48,6 +47,13 @@ iic 0 xg.xamp.ctg dc 0 ac 0
 * Rs replica, 1 A AC: v(rr) = Rs(f)
 xrrep rr 0 0 rsil w=1u l=6u
 irr 0 rr dc 0 ac 1
+
+* oscillator start-up: differential AC currents into the tank nodes and
+* into the pair's bases, at AC 0 until a run switches them on
+iyt1 0 xg.tp      dc 0 ac 0
+iyt2 0 xg.tn      dc 0 ac 0
+iyb1 0 xg.xosc.b1 dc 0 ac 0
+iyb2 0 xg.xosc.b2 dc 0 ac 0
 
 .control
 op
@@ -131,5 +137,62 @@ let hplim = hpmax - 3
 meas ac fhp when hp=hplim rise=1
 let tau_us = 1/(2*pi*fhp)*1e6
 echo "slicer_tau_us = $&tau_us"
+* 7: oscillator start-up loop gain at codes 0, 128 and 255, vtune held by
+* the DAC's level behind its output resistance. G_net is the real part of
+* the differential admittance at the tank nodes where its imaginary part
+* crosses zero. G_tank is the same with the pair's drive taken out: a second
+* run drives the bases, and the sum that nulls the base voltage leaves the
+* tank, its loads and the pair's passive part. Loop gain = G_neg/G_tank with
+* G_neg = G_tank - G_net.
+setplot const
+let lg_vmid = @v.xdac.vdac[dc]
+foreach lg_code 0 128 255
+  setplot const
+  let lg_vk = lg_vmid*$lg_code/128
+  alter v.xdac.vdac dc = $&lg_vk
+  op
+  alter iyt1 acmag=0.5
+  alter iyt2 acmag=0.5
+  alter iyt2 acphase=180
+  ac lin 2001 40g 80g
+  set lg_plot = $curplot
+  let vd = v(xg.tp) - v(xg.tn)
+  let vb = v(xg.xosc.b1) - v(xg.xosc.b2)
+  alter iyt1 acmag=0
+  alter iyt2 acmag=0
+  alter iyb1 acmag=0.5
+  alter iyb2 acmag=0.5
+  alter iyb2 acphase=180
+  ac lin 2001 40g 80g
+  alter iyb1 acmag=0
+  alter iyb2 acmag=0
+  let vd1 = {$lg_plot}.vd
+  let vb1 = {$lg_plot}.vb
+  let vd2 = v(xg.tp) - v(xg.tn)
+  let vb2 = v(xg.xosc.b1) - v(xg.xosc.b2)
+  let ytot = 1/vd1
+  let ypas = 1/(vd1 - vb1/vb2*vd2)
+  let y_im = imag(ytot)
+  let g_net = real(ytot)
+  let g_pas = real(ypas)
+  let f_res = 0
+  meas ac f_res when y_im=0 cross=1
+  let lg = 0
+  if f_res gt 0
+    meas ac g_n find g_net at=f_res
+    meas ac g_t find g_pas at=f_res
+    if g_t gt 0
+      let lg = 1 - g_n/g_t
+    end
+  end
+  if lg gt 0
+    let f_ghz = f_res/1e9
+    echo "code $lg_code: tank resonance $&f_ghz GHz, loop gain $&lg"
+    echo "osc_loop_gain = $&lg"
+  else
+    echo "ERROR: no tank resonance or tank conductance at code $lg_code, so no osc_loop_gain"
+  end
+end
+alter v.xdac.vdac dc = $&lg_vmid
 .endc
 .end

@@ -1,22 +1,14 @@
-"""Steepest 16-code span of the free-running frequency (tune bench).
-
-Reads tune.dat, written by benches/tune.sp in the run folder ($SIGNOFF_DIR) (code, f0 in GHz,
-for codes 0, 8, ..., 248 and 255; a third column, the no-carrier baseband
-offset, is the deck's own), puts a natural cubic spline through the
-points, and prints the largest change of f0 over 16 consecutive codes:
-
-    span16_max_mhz = max over c of |f(c + 16) - f(c)|,  c = 0 .. 239
-
-It exits non-zero when the file is missing or holds other than the 33 codes.
-"""
+# ==========================================================================
+# tune_span.py   steepest 16-code span from the tune bench
+# ==========================================================================
 import os
 import sys
 
 import numpy as np
 
 
-def natural_spline(x, y):
-    """Second derivatives of the natural cubic spline through (x, y)."""
+# ---- natural cubic spline ---------------------------------------------------
+def spline_moments(x, y):
     n = len(x)
     h = np.diff(x)
     a = np.zeros((n, n))
@@ -28,24 +20,46 @@ def natural_spline(x, y):
     return np.linalg.solve(a, r)
 
 
-def evaluate(x, y, m, t):
+def spline_at(x, y, m, t):
     i = np.clip(np.searchsorted(x, t) - 1, 0, len(x) - 2)
     h = x[i + 1] - x[i]
     u, w = (x[i + 1] - t) / h, (t - x[i]) / h
     return u * y[i] + w * y[i + 1] + ((u**3 - u) * m[i] + (w**3 - w) * m[i + 1]) * h * h / 6
 
 
+# ---- tune.dat ---------------------------------------------------------------
+def read_sections(path):
+    sections, name = {}, None
+    for line in open(path):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "*":
+            name = words[2]
+            sections[name] = []
+            continue
+        sections[name].append([float(w) for w in words])
+    return sections
+
+
 def main():
-    rows = [line.split() for line in open(os.path.join(os.environ["SIGNOFF_DIR"], "tune.dat")) if line.strip() and not line.startswith("*")]
-    codes = np.array([float(r[0]) for r in rows])
-    freqs = np.array([float(r[1]) for r in rows])
-    expected = np.array(list(range(0, 256, 8)) + [255], dtype=float)
-    if len(codes) != len(expected) or np.any(codes != expected) or not np.all(np.isfinite(freqs)):
-        sys.exit(f"tune.dat holds codes {codes.tolist()}, not the 33 expected")
-    m = natural_spline(codes, freqs)
-    grid = np.arange(256, dtype=float)
-    f = evaluate(codes, freqs, m, grid)
-    span = np.abs(f[16:] - f[:-16])
+    sec = read_sections(os.path.join(os.environ["SIGNOFF_DIR"], "tune.dat"))
+    dac = np.array(sec.get("dac", []))
+    tran = np.array(sec.get("tran", []))
+    if dac.shape != (256, 2) or np.any(dac[:, 0] != np.arange(256)):
+        sys.exit("tune.dat: the DAC section does not hold the 256 codes")
+    if tran.shape != (9, 4) or not np.all(np.isfinite(tran)):
+        sys.exit("tune.dat: the transient section does not hold 9 codes")
+
+    # f against vtune through the transient codes, then vtune of every code
+    vt, f = tran[:, 1], tran[:, 2]
+    if np.any(np.diff(vt) <= 0):
+        sys.exit("tune.dat: vtune does not rise with code at the transient codes")
+    f_code = spline_at(vt, f, spline_moments(vt, f), dac[:, 1])
+
+    print(f"f_code0_ghz = {f_code[0]:.4f}")
+    print(f"f_code255_ghz = {f_code[255]:.4f}")
+    span = np.abs(f_code[16:] - f_code[:-16])
     worst = int(np.argmax(span))
     print(f"steepest 16 codes: {worst} to {worst + 16}")
     print(f"span16_max_mhz = {span[worst] * 1e3:.2f}")
