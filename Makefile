@@ -6,12 +6,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 STEPS   ?= 0.25e-12,0.5e-12
 RECORDS := benches/records.toml
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
 $(error PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT='$(PDK_ROOT)'): ganilo needs the IHP SG13G2 kit)
 endif
 
-.PHONY: help demo test sim timestep startup mismatch clean
+.PHONY: help demo test sim layout timestep startup mismatch clean
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | column -t -s $$'\t'
@@ -20,11 +22,19 @@ demo: ## the chain bench at tt: prints the bits sent and decided
 	signoff sim signoff/ganilo.toml chain --corner tt
 	@grep -E '^bit [0-9]+:|^locked =|^bit_errors =|^p_mw =|lock flagged' build/signoff/ganilo.sim.chain/spec/chain/tt/run.log
 
-test: ## the whole sign-off as CI runs it, every configuration in signoff/
+test: layout ## the whole sign-off as CI runs it, every configuration in signoff/
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 sim: ## one bench at one corner: make sim BENCH=lock [CORNER=ss_hot]
 	signoff sim signoff/ganilo.toml $(BENCH) --corner $(CORNER)
+
+layout: $(LAYOUTS) ## draw build/gds/ from layout/*.py
+
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT) -r $<
+
+doc/mixer_layout.png: layout/mixer.py ## picture of the mixer layout
+	$(KLAYOUT) -r $< -rd png=$@
 
 timestep: ## convergence of BENCH in tmax and reltol at tt (doc/records/timestep.md)
 	signoff sim signoff/ganilo.toml $(BENCH) --corner tt --at tmax=$(STEPS)

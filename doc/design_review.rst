@@ -1,33 +1,239 @@
-# ganilo — review table
+=====================
+ganilo — review table
+=====================
 
-The faults of the design review of the plan (R1–R9; the review and its fixes
-are in the shared design-review document, "ganilo — design review of the
-plan"), each with the test or run that shows it closed, or why it is still
-open, its latest figure and the run that made it. "CI run" is `.ci/run` on a
-clean clone of commit 084490f on 2026-12-22 (`signoff run
-signoff/ganilo.toml`, all four corners); all its figures are in the README,
-section Results.
+1 How to read it
+================
 
-| fault | test or run that shows it | state | latest figure (run) |
-|---|---|---|---|
-| R1 — RF pins had no bias point; headroom at ss_cold | `dcop` bench, rows `hbt_vbc` (0.4 V − Vbc of each signal-path npn13G2 ≥ 0) and `mos_sat` (Vds − Vdsat of each MOS that must stay saturated ≥ 0), every corner; the mixer holds the pins at ~0.25 V | closed on the schematic | `hbt_vbc` worst 393 mV (ff_cold); `mos_sat` worst 19.3 mV (ss_cold, the injector's replica pmos) (CI run) |
-| R2 — resistive feedback loading the passive mixer | `stab` bench: the bbamp's −3 dB bandwidth (own row `bbamp_bw` ≥ 300 MHz) beside both phase margins; the mixer sees gates only (feedback through a second input pair) | closed on the schematic | bandwidth 510–679 MHz (worst ss_hot); phase margins 99–111° differential, 107–117° common mode (CI run) |
-| R3 — no DC-coupled chain meets the slicer row | slicer MIM-coupled, τ ≥ 100 µs (own row `slicer_tau`), locked `slicer` row: 10 mismatch samples at every corner | open: 37 of 40 samples decide without error; at ff_cold one sample misses (offset) and two stop in the simulator (signoff/pending). `make mismatch` (200 samples) and the model's baseline-wander record not built yet | τ 125–229 µs; slicer errors 0 at tt, ss_cold, ss_hot, 5 at ff_cold sample 5 (CI run) |
-| R4 — gain divided by the IP's own LO leakage | `lock` and `flat` divide by V_src and print `vsrc_mv`, `pin_mv` and `leak_mv` | closed | LO leakage at the pins 13.9–19.4 mV (17.2 at tt), 5–7× the −50 dBm V_src of 2.83 mV, which is why the gain is divided by V_src (CI run, `lock`) |
-| R5 — sweep stops at the edge of the locking range or on a beat note | needs the sweep logic and the model (later issues); `chain` at this stage holds code 128 and counts 16 ones in a row as lock | open (not built) | — |
-| R6 — locking-range budget | `range` bench: bisection of the offset a −50 dBm burst holds at mid code, own row `lock_range` ≥ 110 MHz, every corner | open (signoff/pending): the injected current is short (design notes, 8, 21) | 60 MHz at ss_cold (above f0) and ss_hot, 80 at ff_cold; no figure at tt, where ngspice stopped (design notes, 26) (CI run) |
-| R7 — DAC switch tree off at mid-scale at ss_cold | `dac` bench at every corner: own rows `dac_lsb` (≤ 8 ns), `dac_fs` (≤ 30 ns), `dac_mono` (0), `dac_current` (≤ 50 µA); every switch is a rail-driven inverter device | partly: full overdrive, monotonic, settling 255→0 met; 1-LSB settling missed (signoff/pending) | 1 LSB 11.5–14.4 ns; 255→0 15.1–18.9 ns; 0 non-monotonic codes; 30–46 µA (CI run) |
-| R8 — the CI budget was never counted | CI's wall time and each bench's time points and minutes (README, Benches) | open: CI takes 101 minutes on 8 cores against the 30 planned | README, Benches (CI run) |
-| R9 — no tuning margin at code 255 | `tune` bench, locked rows `f_code0`, `f_code255`, `span16` at every corner, tmax 0.25 ps; the wires between blocks stay in the top for good (second review, case 5) | closed on the schematic | code 255 worst 63.69 GHz (ss_hot, ≥ 63); code 0 worst 58.64 GHz (ff_cold, ≤ 59) (CI run) |
+Each fault found by a design review of ganilo is listed with its failing
+case, its severity, the fix or the reason for none, and the test or run that
+covers it with its latest figure. The faults come from three rounds: the
+review of the plan (R1–R9), the second review of the plan (cases 1–5), the
+review of the first build (R10–R15) and the review of revision 2 of the
+architecture (R16–R20). Severity is *high* where a binding row of the
+specification fails or cannot be shown, *medium* where an own row or a
+budget of the plan fails, *low* where only a record or a document is
+missing.
 
-## Second review of the plan (cases read, not simulated, by the reviewer)
+"CI run" is ``.ci/run`` on a clean clone of commit a7810dd (2026-12-22,
+``signoff run signoff/ganilo.toml``, four corners); README section 3 gives
+its figures. "sim" names a ``signoff sim`` run of one bench at one corner on
+the same sources.
 
-Each case as it held for the plan, in brief, and what this build did with it.
+2 Review of the plan
+====================
 
-| case | held for the plan? | state | shown by |
-|---|---|---|---|
-| 1 — the slicer's coupling droops an early-locked '1' through the threshold within a 10 µs preamble, and lock is dropped: with τ = 10 µs, a 25 mV '1' against a 12 mV threshold crosses it after ~7.5 µs (4 µs with a 3σ offset), and nothing in the plan's benches ran that long | yes: the architecture asked τ ≥ 10 µs and every bench ended within 100 ns | slicer part fixed: τ ≥ 100 µs asked and designed (pseudo-resistors set by a replica); own row `slicer_tau` ≥ 100 µs at every corner. The model's acquisition run through a whole 10 µs preamble and the data, failing if lock drops, is not built yet (listed in signoff/pending under `model`) | `stab` bench, `slicer_tau_us`: 125–229 µs, 173 at tt (CI run) |
-| 2 — loss of lock goes undetected while the carrier is still on: a 200 MHz drift outside a ±140 MHz range leaves a ~143 MHz beat whose ones come every ~7 clocks, so "24 clocks with no '1'" never fires | yes: the plan's only loss rule is 24 clocks with no '1', and its loss test removes the carrier | not built yet: the sweep logic comes later. The rule for it, listed in signoff/pending under `sweep_logic`: also declare loss when a window of clocks holds no run of ones longer than a beat can produce, with that run and window published as a data-format rule, and test loss with the carrier on | — |
-| 3 — the no-carrier baseband offset from LO self-mixing changes with code; a sweep (~5 µs) is shorter than the slicer's coupling time constant, so the change reaches the slicer and can flip every '0' (or hide a weak '1') | yes: the plan treated the offset as static and blocked by the coupling, and no bench moved the code with the carrier off while watching the baseband | measured, and the case holds for the circuit: the `tune` bench takes the bbamp's output with no carrier at each of its 33 codes and prints its change over the codes, own row `lo_offset_sweep` ≤ 3 mV (a quarter of the 12 mV threshold), every corner. Not run with mismatch, and not in a model yet: both listed in signoff/pending (`model`, `mismatch_record`) | `tune` bench, `bbo_span_mv`: 3.5–25.2 mV, 14.2 at tt, missed at every corner (CI run; signoff/pending) |
-| 4 — a burst that starts while the sweep is already inside the locking range ends on a code at the middle of a cut-short run, far from the carrier, and a 4 ns zero then slips the phase past the point where the next '1' reads 0 | yes: the plan settles at the middle of the run of locking codes found going up | not built yet: the sweep logic comes later. Its rule, listed in signoff/pending under `sweep_logic`: after the run's upper end, step down until a code fails, then settle midway between the two ends; the model starts bursts at every sweep position and checks the data (`model`) | — |
-| 5 — deleting the top's wire loads once osc_core and mixer are extracted also deletes the wires that join the blocks, which no block extraction holds; 3 fF a tank node moves code 255 down ~2% | yes: the plan deleted every wire-load capacitor on a drawn block's ports | fixed: the top's capacitors are estimates of the wires between blocks and stay for good (spice/ganilo.spice says so); the `f_code255` row is run with 3 fF on each tank node | `tune` bench, `f_code255_ghz`: worst 63.69 GHz at ss_hot (CI run) |
+The table below holds R1–R9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - fault
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, latest figure
+   * - R1
+     - the RF pins had no bias point; switch gates above vdd, a cascode
+       saturated at ss_cold
+     - high
+     - bases MIM-coupled and biased by a Vbe replica; pins at ~0.25 V held
+       by the mixer; gates at CM + Vth from a replica; no cascode
+     - ``dcop``, own rows ``hbt_vbc`` and ``mos_sat`` at every corner: see
+       README section 3 (CI run). The operating point does not show the
+       pair's swing into saturation, which the stop record measures
+       (doc/records/stop.md)
+   * - R2
+     - resistive feedback loaded the passive mixer
+     - medium
+     - feedback through a second input pair; the mixer sees gates only
+     - ``stab``, own row ``bbamp_bw`` ≥ 300 MHz beside both phase margins:
+       388 MHz, 104° and 110° at tt (sim)
+   * - R3
+     - no DC-coupled chain meets the slicer row
+     - high
+     - MIM coupling at the slicer (τ ≥ 100 µs), threshold a third of the
+       '1', slicer σ ≤ 1.6 mV
+     - locked ``slicer`` row, 10 samples at every corner; own rows
+       ``slicer_tau`` (248 µs at tt, sim) and ``slicer_sigma`` (1.52 mV at
+       tt, 1.26 at ss_cold, doc/records/slicer_offset.md). ``make
+       mismatch`` not run
+   * - R4
+     - the gain benches divided by the IP's own LO leakage
+     - medium
+     - divide by the source's open-circuit peak V̂_src
+     - ``lock`` and ``flat`` print ``vsrc_mv``, ``pin_mv``, ``leak_mv``:
+       leakage 17.2 mV at tt against V̂_src 2.83 mV (sim)
+   * - R5
+     - the sweep stops at the edge of the locking range or on a beat note
+     - high
+     - 16 ones ending a dwell; keep stepping, back to the middle of the run
+     - not built: the sweep logic and the model come later
+       (signoff/pending)
+   * - R6
+     - the locking-range budget contradicted itself
+     - high
+     - Δf_L ≥ 140 MHz at tt, ≥ 110 MHz at every corner
+     - ``range``, own row ``lock_range``: 50 MHz above and below f0 held at
+       tt, 110 and 80 not (sim); open, three attempts in design notes 32
+   * - R7
+     - the DAC's switch tree was off at mid-scale at ss_cold
+     - high
+     - every switch with full overdrive; settling rows
+     - ``dac``, own rows ``dac_lsb``, ``dac_3lsb``, ``dac_fs``,
+       ``dac_rout``, ``dac_mono``, ``dac_current``: 1 LSB 5.5–7.1 ns over
+       the corners (sim)
+   * - R8
+     - the CI budget was never counted
+     - medium
+     - tmax per deck, short runs, the README's bench table
+     - CI's wall and CPU time: see R13
+   * - R9
+     - no tuning margin at code 255
+     - high
+     - typical f(255) ≥ 65.0 GHz, f(0) ≤ 57.8 GHz, ≥ 3 staggered banks
+     - ``tune``: f(0) 57.75 GHz, f(255) 65.67 GHz, steepest 16 codes
+       577 MHz at tt (sim); corners in README section 3
+
+3 Second review of the plan
+===========================
+
+The table below holds the five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, latest figure
+   * - 1
+     - the slicer's coupling droops an early '1' through the threshold
+       within a 10 µs preamble
+     - high
+     - τ ≥ 100 µs; the model's acquisition runs through the whole preamble
+     - own row ``slicer_tau``: 248 µs at tt (sim); the model is not built
+   * - 2
+     - loss of lock goes undetected with the carrier on
+     - high
+     - a window with no run of ones longer than a beat makes
+     - not built: the sweep logic comes later
+   * - 3
+     - the no-carrier baseband changes with code and reaches the slicer
+     - high
+     - no fix yet
+     - ``tune``, own row ``lo_offset_sweep`` ≤ 3 mV: 11.2 mV at tt (sim),
+       open in signoff/pending
+   * - 4
+     - a burst that starts inside the locking range settles off-centre
+     - high
+     - step down from the run's upper end and settle midway
+     - not built: the sweep logic comes later
+   * - 5
+     - deleting the top's wire loads at extraction deletes the joins
+     - medium
+     - the top's capacitors stand for the joins and stay
+     - ``spice/ganilo.spice`` keeps them in ``ganilo_rx``
+
+4 Review of the first build
+===========================
+
+The table below holds R10–R15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - fault
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, latest figure
+   * - R10
+     - the DAC was an R-2R ladder, monotonic only by matching at its major
+       carry
+     - high
+     - a resistor string, 18 rppd and 70 MOS (design notes 33); its fine
+       steps still rely on matching (about 7 σ), since a string monotonic
+       by construction cannot meet 8 kΩ within 50 µA
+     - ``dac_mono`` with 10 samples: 0 non-monotonic codes in each at tt
+       (sim, 10 samples)
+   * - R11
+     - start-up loop gain below 2 at ss_hot
+     - medium
+     - none yet: three attempts each broke another row (design notes 32)
+     - ``stab``, own row ``osc_loop_gain`` at codes 0, 128, 255: 2.30 at
+       tt; 1.60–1.93 at ss_hot (H3's scratch copy of ``stab``)
+   * - R12
+     - the slicer was a double-tail latch with σ ≈ 3.7 mV
+     - high
+     - a StrongARM with a second input pair, a preamplifier ahead of each
+       pair (design notes 34)
+     - own row ``slicer_sigma``: 1.52 mV at tt, 1.26 mV at ss_cold over 30
+       samples; locked ``slicer`` row (CI run)
+   * - R13
+     - the sign-off took 680 CPU-minutes
+     - high
+     - the receiver level without the DAC, one 0.5 ps step, fewer and
+       shorter runs (design notes 27)
+     - CI's CPU time (README section 4): still above 200 CPU-minutes in the
+       CI run; open
+   * - R14
+     - bench elements acted on IP nodes
+     - medium
+     - ``start_hold`` removed; clock and code pins through 50 Ω with 20 ps
+       edges; bursts from 6 ns
+     - the decks (benches/); start-up record doc/records/startup.md
+   * - R15
+     - a failed simulation still printed figures; the simulator stopped
+     - high
+     - every deck checks that each analysis completed and each measure
+       succeeded, else prints ``ERROR`` and quits; the stops came from
+       source corners, now smooth (design notes 30)
+     - doc/records/stop.md; CI run: every row with a figure at every corner
+       unless listed in signoff/pending
+
+5 Review of revision 2
+======================
+
+The table below holds R16–R20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - fault
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, latest figure
+   * - R16
+     - one sweep pass is longer than the acquisition limit
+     - high
+     - coarse stride of 3 codes; a 3-LSB settling row
+     - own row ``dac_3lsb``: 5.9–7.3 ns over the corners (sim); the model's
+       acquisition is not built
+   * - R17
+     - the chain with the walk costs far more than its line
+     - medium
+     - the chain's step from a convergence run; a short walk
+     - not built: the chain with the logic comes later
+   * - R18
+     - section 5 of the architecture was not counted bottom-up
+     - medium
+     - the README's bench table from measured CPU-minutes
+     - README section 4 (CI run)
+   * - R19
+     - no allowance for the drawn core's tank wiring
+     - high
+     - typical f(255) ≥ 66.1 GHz
+     - 65.67 GHz at tt (sim): open until osc_core is drawn
+   * - R20
+     - the start-up fix shrinks the locking range
+     - high
+     - i_inj/I_tail ≥ 2.2% at every corner
+     - 1.16% at tt, 1.02% at ss_hot (scratch block deck, design notes 32);
+       open

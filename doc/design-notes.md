@@ -178,3 +178,61 @@ whole top through the project's configuration.
     ff_cold, and the kit's VBIC has a self-heating node (tools notes: it
     stalls near zero current and at cold). Open, in signoff/pending; the
     next step is a deck that reproduces the stop alone.
+
+## Sign-off within budget, DAC and slicer (second build)
+
+27. **The sign-off took 680 CPU-minutes.** 101 minutes of wall time on 8
+    cores (first build's CI run). Cause: every bench carried the whole top
+    at 0.25 ps with long runs. Fix: benches that hold one code carry
+    `ganilo_rx` (every block but the DAC) with vtune driven by the DAC's
+    level behind its output resistance; one step of 0.5 ps, prewarped in
+    `tune` (doc/records/timestep.md); `tune` at 9 codes and the DAC's 256
+    operating points; bursts that stop when the lock time is decided.
+28. **Frequency dragged after start-up without the hold.** +110 MHz at
+    4.5 ns, within 12 MHz only after 9 ns (`make startup`, tt, code 128,
+    R-2R DAC). Cause: the varactors' start-up charge on vtune behind the
+    DAC's 15 kohm. Fix: the string DAC's 4.3 kohm (+13 MHz at 4.1 ns) and
+    bursts from 6 ns (doc/records/startup.md).
+29. **Lock time depended on the arrival phase.** The +25 MHz burst read
+    0 ns (`signoff sim ... lock`, tt, burst at 4 ns): the carrier happened
+    to arrive near the locked phase. Fix: the carrier arrives in antiphase
+    with v(tp) - v(tn), whose phase at the edge the RF-off run gives;
+    4.4 to 4.9 ns at tt.
+30. **The simulator stops (note 26) were source corners.** "Timestep too
+    small" at 1.49 ns in `tune`, tt, code 224, and at 19.49 ns in `flat`,
+    tt. Cause: a clock or envelope corner a few attoseconds after a time
+    point forces a tiny step on which VBIC's epi charge stops Newton while
+    the pair is quasi-saturated (doc/records/stop.md). Fix: bench sources
+    without corners (tanh clock and envelopes, Gaussian kick).
+31. **The '1' after two zeros reads 0 at tt again.** 2 wrong bits (bits 6
+    and 14; `signoff sim ... chain`, tt) with the string DAC and the
+    StrongARM slicer, 0 in the first build. Cause, as note 23 (b): the
+    locking range of 50 to 80 MHz; the new slicer's preamplifier (209 to
+    281 MHz) may add to it. Open: in signoff/pending.
+32. **Locking range and start-up loop gain (open), three attempts.**
+    Locking range 71, 73, 67, 84 MHz and loop gain 1.75 at ss_hot, code 128
+    (scratch decks, tt, ss_cold, ss_hot, ff_cold; `stab`). Cause: the Q = 10
+    inductor is 75% of the tank's conductance, and the pair's conductance
+    grows only as the square root of its tail current (5.98, 8.26, 9.06 mS
+    at 1.1, 2.1, 2.66 mA). Attempts: tail -25% (range 81 to 105 MHz, but
+    gain 18.49 dB at ff_cold and loop gain 1.43 at ss_hot); injector Nx = 5
+    at 4.5 mA (i_inj 27 to 34 uA, but code 255 -3.3 GHz); no
+    neutralisation (loop gain 1.24 at ss_hot); 60 fF coupling with tail
+    -25% (loop gain 1.61, -1 GHz); pair Nx = 2 (loop gain +12%, -2.2 GHz).
+    None kept. Next: the injector's collectors into the pair's bases, so
+    that it no longer loads the tank.
+33. **The R-2R DAC was not the string asked for.** Its major carry is
+    monotonic only while its legs match within 1/256, and its 1-LSB step
+    took 11.5 to 14.4 ns. Fix: one string of 768 LSB, the three MSBs pick
+    one of 8 taps without a tree, the five LSBs lengthen the string under
+    every tap by switched binary segments mirrored at the top; 18 rppd, 70
+    MOS; 1 LSB 5.5 to 7.1 ns, 3 LSB 5.9 to 7.3 ns, 6.1 to 7.7 kohm, 32 to
+    50 uA, monotonic in 10 mismatch samples (`signoff sim ... dac` at each
+    corner). The fine steps rely on matching, about 7 sigma: a string that
+    is monotonic by construction cannot meet 8 kohm within 50 uA.
+34. **A plain StrongARM carried its latch offset to the input.**
+    Sensitivity 1.19, sigma about 9 mV, over 0.3 mA with large inputs
+    (scratch decks, tt). Fix: a static pmos preamplifier ahead of each
+    input pair (gain about 6), the threshold pair kept; sigma 1.52 mV at
+    tt and 1.26 mV at ss_cold over 30 samples (doc/records/slicer_offset.md),
+    158 to 275 uA at 1 GHz.

@@ -1,0 +1,51 @@
+# Time step and reltol
+
+## 1 What was run
+
+The free-running frequency of the whole first-build top (commit f2f4406,
+code 128, tt, RF source at zero amplitude, vtune held by the first build's
+start-up hold) was counted over 100 periods from 2.5 ns at four values of
+tmax, trapezoidal rule, reltol 1e-4. The deck was a scratch copy of the tune
+bench run with plain ngspice; `make timestep BENCH=tune
+STEPS=0.125e-12,0.25e-12,0.5e-12` makes the same run through the project's
+bench and has not been run on this build yet.
+
+The table below gives the count as simulated and prewarped for the
+trapezoidal rule at the step h, f = tan(pi f_h h)/(pi h).
+
+| tmax (ps) | time points in 4.5 ns | f as simulated (GHz) | f prewarped (GHz) |
+|---|---|---|---|
+| 0.125 | 36,074 | 61.6624 | 61.6744 |
+| 0.25 | 18,074 | 61.5829 | 61.6309 |
+| 0.5 | 9,083 | 61.4165 | 61.6077 |
+| 1 | 6,218 | 61.1526 | 61.9162 |
+
+At 0.5 ps the step stays at tmax (9,083 points in 4.5 ns), so the prewarp
+holds: the prewarped count is 67 MHz (0.11%) below the one at 0.125 ps, less
+than the first build's 0.25 ps count without prewarp (92 MHz below). At 1 ps
+the step falls to 0.72 ps on average, the prewarp no longer applies, and a
+frequency from one run cannot be carried into another run at the same step.
+
+## 2 Choice
+
+Every 60 GHz transient runs at tmax 0.5 ps (`benches/stimulus.inc`, tmax).
+`tune` prewarps its count; the other decks place the carrier from the f0
+that they measure at the same step, which cancels the error. The tune
+figures therefore read about 0.1% low.
+
+reltol: the same scratch deck at 0.5 ps with reltol 1e-3 counted 61.5969 GHz
+prewarped (11 MHz below 1e-4) with 9% fewer Newton iterations (38,546 against
+42,395). reltol stays 1e-4.
+
+## 3 Not run yet
+
+A run of each trim bench (lock, flat, range, slicer, chain, data) at 0.25
+and 0.5 ps and at reltol 1e-3 and 1e-4 (`make timestep BENCH=...`), which
+would bound lock time, gain and decisions against the step, has not been
+made on this build.
+
+## 4 Codes of the tune bench
+
+Codes 32 apart give the steepest 16 codes within 0.5% of codes 16 apart: on
+the tune.dat of a run of 14 codes 16 apart at tt (the first build's core,
+the R-2R DAC), 578.7 MHz from every second code against 576.1 MHz from all.
