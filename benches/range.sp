@@ -29,6 +29,7 @@ let held   = vector(2)
 let phs    = vector(2)
 let held_k = 0
 let ph_k   = 0
+let dev_k  = 0
 
 * ---- f0 -------------------------------------------------------------------
 alterparam vsig = 0
@@ -94,8 +95,9 @@ while side lt 2
     let offm = sgn*off/1e6
     echo "burst at f0 + $&offm MHz: phase $&thv deg, largest deviation over the last 10 ns $&dev deg"
     let ph_k[0] = thv
+    let dev_k[0] = dev
     destroy all
-    if dev le 10
+    if dev_k le 10
       let held_k[0] = 1
     else
       let off = off - 30e6

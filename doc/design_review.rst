@@ -75,8 +75,9 @@ The table below holds R1–R9.
      - the locking-range budget contradicted itself
      - high
      - Δf_L ≥ 140 MHz at tt, ≥ 110 MHz at every corner
-     - ``range``, own row ``lock_range``: 50 MHz above and below f0 held at
-       tt, 110 and 80 not (sim); open, three attempts in design notes 32
+     - ``range``, own row ``lock_range``: 50 MHz held above and below f0
+       at tt, ss_cold and ss_hot, 80 at ff_cold, 110 nowhere (bursts of the
+       CI run; design notes 36); open, attempts in design notes 32
    * - R7
      - the DAC's switch tree was off at mid-scale at ss_cold
      - high
@@ -166,7 +167,7 @@ The table below holds R10–R15.
      - medium
      - none yet: three attempts each broke another row (design notes 32)
      - ``stab``, own row ``osc_loop_gain`` at codes 0, 128, 255: 2.30 at
-       tt; 1.60–1.93 at ss_hot (H3's scratch copy of ``stab``)
+       tt, 1.87 at ss_cold, 1.60 at ss_hot, 3.20 at ff_cold (CI run)
    * - R12
      - the slicer was a double-tail latch with σ ≈ 3.7 mV
      - high
@@ -179,8 +180,9 @@ The table below holds R10–R15.
      - high
      - the receiver level without the DAC, one 0.5 ps step, fewer and
        shorter runs (design notes 27)
-     - CI's CPU time (README section 4): still above 200 CPU-minutes in the
-       CI run; open
+     - CI's CPU time (README section 4): 260 CPU-minutes and 43 minutes
+       of wall time for the ganilo configuration, 26 more for the mixer's,
+       against 200 and 30 (CI run); open
    * - R14
      - bench elements acted on IP nodes
      - medium

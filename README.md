@@ -3,18 +3,13 @@
 ganilo is a 57–64 GHz on-off-keying self-demodulator, hard IP on IHP SG13G2:
 the received carrier injection-locks an npn13G2 LC oscillator, whose
 constant-amplitude output drives a passive mixer against that same carrier, so
-the baseband follows the RF envelope with no PLL; an 8-bit DAC sweeps the tank
-across the band until a StrongARM-type slicer sees the all-ones preamble.
-
-This is the first build of the specification ("First, the whole circuit is
-built as hand-written SPICE, working at typical in ngspice"): every block as
-transistors, a bench for every transistor row, run at every corner. The
-sweep logic, the model, the layouts and the datasheet come later and stand in
-`signoff/pending`.
+the baseband follows the RF envelope with no PLL; an 8-bit resistor-string
+DAC sweeps the tank across the band until a StrongARM slicer sees the
+all-ones preamble.
 
 ```
  100 ohm diff source (bench, DC-blocked)
-  rfp/rfn ──┬──────────────────────────────┐ pins at CM ≈ 0.3 V (held by the mixer)
+  rfp/rfn ──┬──────────────────────────────┐ pins at CM ≈ 0.25 V (held by the mixer)
         MIM │                              │ RF port
         ┌───▼────┐  i_inj   ┌────────┐ LO ┌▼──────┐ if  ┌───────┐ bb  ┌──┬─────┐ q,qb
         │ inj_gm ├─────────►│osc_core├───►│ mixer ├────►│ bbamp ├─||─►│  slicer├──► data / lock
@@ -26,111 +21,131 @@ sweep logic, the model, the layouts and the datasheet come later and stand in
    iref 100 uA (bench, fed from vdd) ─► bias ─► ib_gm ib_osc ib_mix ib_amp
 ```
 
-## Results
+## 1 State of the build
 
-Every row at every corner from the last whole run: `.ci/run` on a clean
-clone of commit 084490f (2026-12-22; `signoff run signoff/ganilo.toml`, all
-four corners, the slicer row with 10 mismatch samples at each). For a row
-with a minimum only, the least value at each corner; with a maximum only,
-the greatest; the slicer's figure is wrong decisions per sample. "no
-figure": ngspice stopped with "timestep too small" in an oscillator
-npn13G2 in that run (design notes, 26); those figures come from the run's
-logs, the rest from its values table. "pending": in `signoff/pending`, with
-its reason.
+Every block is hand-written SPICE on the kit, run at four corners by the
+project's sign-off. This build moved the sign-off onto lean benches, made
+the DAC a resistor string and the slicer a StrongARM, took every bench
+element off the IP's nodes, and drew the mixer. The locking range, the
+oscillator's start-up margin at the slow corners, the LO self-mixing offset
+against code and the CPU budget are still open; the sweep logic, the model,
+the drawn oscillator core and the datasheet come later. `signoff/pending`
+lists each with its reason, and `doc/design_review.rst` maps every review
+fault to its test.
 
-That run ended **SIGNOFF FAIL**: flat50, flat30 and lock_flag, which have
-no figure at ff_cold, were not yet on the pending list. They are now, in
-the commit after it. The whole run has not been repeated since; an earlier
-run of the same sources (commit c8015fd, stopped by hand before range and
-data ended) gave the same figures in every bench that it finished.
+## 2 Use
+
+ganilo needs `signoff`, the project's sign-off tool (installed on the
+machine, `signoff help`), ngspice 45, KLayout and the IHP SG13G2 kit under
+`$PDK_ROOT/ihp-sg13g2`. Only a run whose last line is `SIGNOFF PASS` is
+signed off; `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending` with its reason. The make targets are listed below.
+
+| target | what it does |
+|---|---|
+| `make test` | the whole sign-off as CI runs it: the layouts, then `signoff run` on every configuration in `signoff/` |
+| `make demo` | the chain bench at tt: prints the bits sent and decided |
+| `make sim BENCH=lock CORNER=ss_hot` | one bench at one corner while designing |
+| `make layout` | draws `build/gds/` from `layout/*.py` |
+| `make timestep BENCH=...` | convergence of a bench in tmax and reltol at tt |
+| `make startup CORNER=...` | frequency settling after start-up |
+| `make mismatch` | slicer offset over 200 samples at tt |
+
+CI (`.ci/run`) installs what is missing, runs `make test`, prints the CPU
+time, each bench's CPU-minutes and `signoff/pending`.
+
+## 3 Results
+
+The table gives every row at every corner from the last whole run, `.ci/run`
+on a clean clone of commit a7810dd (2026-12-22; `signoff run
+signoff/ganilo.toml`, four corners, the slicer row with 10 mismatch samples
+at each). For a row with a minimum the least value at each corner is given,
+with a maximum the greatest. "none" means that the run gave no figure,
+"pending" that the row stands in `signoff/pending` with its reason. The
+mixer's configuration was run on its own
+(`make layout && signoff run signoff/mixer.toml`, clean clone of the commit after it):
+SIGNOFF PASS, DRC 0 errors, LVS match, gain 19.54 dB at worst (ff_cold).
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
-| f_code0 | ≤ 59 | GHz | 57.7 | 57 | 56.4 | 58.6 | met |
-| f_code255 | ≥ 63 | GHz | 65.6 | 64.8 | 63.7 | 67 | met |
-| span16 | ≤ 800 | MHz | 578 | 580 | 539 | 611 | met |
-| lock25 | ≤ 20 | ns | 7.14 | 10.9 | 8.69 | 9.22 | met |
-| lock40 | ≤ 40 | ns | 13.2 | 9.68 | 15.6 | 9.02 | met |
-| gain | ≥ 18 | dB | 19.2 | 19.4 | 19.7 | 19.5 | met |
-| flat50 | ≥ -1 ≤ 1 | dB | -0.308 | -0.129 | -0.034 | no figure | pending |
-| flat30 | ≥ -1 ≤ 1 | dB | 0.201 | 0.137 | -0.123 | no figure | pending |
-| slicer | ≤ 0 | decisions | 0 | 0 | 0 | 5 (sample 5); no figure (samples 2, 7) | pending |
-| acquisition | ≤ 10 | us | — | — | — | — | pending: no bench yet |
-| power | ≤ 16 | mW | 10.9 | — | — | — | met |
-| function | ≤ 0 | bits | 0 | 2 | 0 | no figure | pending |
-| lock_flag | ≥ 1 | flag | 1 | 1 | 1 | no figure | pending |
-| stability_dm | ≥ 45 | degrees | 104 | 99.3 | 111 | 100 | met |
-| stability_cm | ≥ 45 | degrees | 110 | 110 | 117 | 107 | met |
-| model_gain | ≥ -1.5 ≤ 1.5 | dB | — | — | — | — | pending: no bench yet |
-| logic_bench | ≤ 0 | checks | — | — | — | — | pending: no bench yet |
-| logic_reset | ≤ 0 | outputs | — | — | — | — | pending: no bench yet |
-| flow_drc | ≤ 0 | violations | — | — | — | — | pending: no bench yet |
-| setup_slow | ≥ 0 | ns | — | — | — | — | pending: no bench yet |
-| hold_slow | ≥ 0 | ns | — | — | — | — | pending: no bench yet |
-| setup_fast | ≥ 0 | ns | — | — | — | — | pending: no bench yet |
-| hold_fast | ≥ 0 | ns | — | — | — | — | pending: no bench yet |
-| cover57 | ≤ 57 | GHz | 57.7 | 57 | 56.4 | 58.6 | stretch, gates nothing |
-| cover64 | ≥ 64 | GHz | 65.6 | 64.8 | 63.7 | 67 | stretch, gates nothing |
-| rate1g | ≤ 0 | bits | 15 | 13 | 13 | 9 | stretch, gates nothing |
-| lock_range | ≥ 110 | MHz | no figure | 60 | 60 | 80 | pending |
-| bbamp_bw | ≥ 300 | MHz | 588 | 546 | 510 | 679 | met |
-| slicer_tau | ≥ 100 | us | 173 | 131 | 229 | 125 | met |
-| lo_offset_sweep | ≤ 3 | mV | 14.2 | 14.5 | 3.49 | 25.2 | pending |
+| f_code0 | ≤ 59 | GHz | 57.75 | 57.08 | none | 58.70 | pending (no figure at ss_hot) |
+| f_code255 | ≥ 63 | GHz | 65.66 | 64.89 | none | 67.16 | pending (no figure at ss_hot) |
+| span16 | ≤ 800 | MHz | 579 | 579 | none | 620 | pending (no figure at ss_hot) |
+| lock25 | ≤ 20 | ns | 4.41 | 4.44 | 3.58 | 3.78 | met |
+| lock40 | ≤ 40 | ns | 4.95 | 5.06 | 4.28 | 4.07 | met |
+| gain | ≥ 18 | dB | 19.75 | 20.57 | 19.81 | 19.73 | met |
+| flat50 | ±1 | dB | −0.13 | −0.26 | −0.15 | −0.09 | met |
+| flat30 | ±1 | dB | −0.06 | 0.00 | −0.18 | 0.18 | met |
+| slicer | ≤ 0 | decisions | 0 | 0 | 0 | 0 | met, 40 samples |
+| power | ≤ 16 | mW | 10.45 | — | — | — | met |
+| function | ≤ 0 | bits | 2 | 3 | 0 | 0 | pending |
+| function_tt | ≤ 0 | bits | 2 | — | — | — | pending |
+| lock_flag | ≥ 1 | flag | 1 | 1 | 1 | 1 | met |
+| stability_dm | ≥ 45 | degrees | 104 | 99 | 110 | 101 | met |
+| stability_cm | ≥ 45 | degrees | 110 | 109 | 117 | 107 | met |
+| acquisition, model_gain, logic_bench, logic_reset, flow_drc, setup/hold | | | | | | | pending: no bench yet |
+| cover57 (stretch) | ≤ 57 | GHz | 57.75 | 57.08 | none | 58.70 | missed |
+| cover64 (stretch) | ≥ 64 | GHz | 65.66 | 64.89 | none | 67.16 | no figure at ss_hot |
+| rate1g (stretch) | ≤ 0 | bits | 17 | 18 | 17 | 15 | missed |
+| lock_range | ≥ 110 | MHz | 50 | 50 | 50 | 80 | pending (see below) |
+| osc_loop_gain | ≥ 2 | | 2.30 | 1.87 | 1.60 | 3.20 | pending |
+| bbamp_bw | ≥ 300 | MHz | 368 | 359 | 345 | 398 | met |
+| slicer_tau | ≥ 100 | µs | 248 | 178 | 313 | 198 | met |
+| slicer_sigma | ≤ 1.6 | mV | 1.52 | 1.26 | — | — | met, 30 samples |
+| lo_offset_sweep | ≤ 3 | mV | 11.3 | 12.5 | none | 20.7 | pending |
 | hbt_vbc | ≥ 0 | mV | 398 | 399 | 407 | 393 | met |
 | mos_sat | ≥ 0 | mV | 102 | 19.3 | 40.9 | 123 | met |
-| dac_lsb | ≤ 8 | ns | 12.9 | 14.2 | 14.4 | 11.5 | pending |
-| dac_fs | ≤ 30 | ns | 17 | 18.6 | 18.9 | 15.1 | met |
-| dac_mono | ≤ 0 | codes | 0 | 0 | 0 | 0 | met |
-| dac_current | ≤ 50 | uA | 37.5 | 30.9 | 30.3 | 46.2 | met |
+| dac_lsb | ≤ 8 | ns | 6.20 | 6.93 | 7.09 | 5.45 | met |
+| dac_3lsb | ≤ 8 | ns | 6.42 | 7.26 | 7.20 | 5.92 | met |
+| dac_fs | ≤ 30 | ns | 0.51 | 0.63 | 0.72 | 0.40 | met |
+| dac_rout | ≤ 8 | kΩ | 6.85 | 7.68 | 7.74 | 6.09 | met |
+| dac_mono | ≤ 0 | codes | 0 | 0 | 0 | 0 | met, 10 samples at each corner |
+| dac_current | ≤ 50 | µA | 40.2 | 33.1 | 32.5 | 49.6 | met |
 
-## On a fresh machine
+That run ended SIGNOFF FAIL, for two reasons that the commit after it
+addresses in signoff/pending and in one deck. At ss_hot one of the tune
+bench's 256 operating points (code 159) did not converge, so f_code0,
+f_code255 and span16 had no figure there; the transient codes of the same
+run counted 56.44 GHz at code 0 and 63.74 GHz at code 255 (design notes,
+35). And the range deck lost the offset it had found held (design notes,
+36); the lock_range figures above are the largest offsets whose bursts held
+in that run's logs. The whole run has not been repeated since.
 
-ganilo needs `signoff`, the project's sign-off tool (installed on the
-machine, `signoff help`), ngspice 45 and the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`. Only a run whose last line is `SIGNOFF PASS` is
-signed off; `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending` with its reason.
+## 4 Benches and CPU time
 
-    make demo    # the chain bench at tt through signoff sim: prints the bits sent and the bits decided
-    make test    # the whole sign-off as CI runs it: signoff run on every configuration in signoff/
+Every 60 GHz transient runs at tmax 0.5 ps. The table gives each bench's
+CPU-minutes at each corner in the CI run, read as the wall time of each run
+with eight or more runs at a time on 8 cores (`benches/cpu_minutes.py`),
+which reads somewhat high: `times` gave 260 CPU-minutes for the whole
+ganilo configuration against 299 summed here. The mixer's configuration
+adds 26.
 
-`make` alone lists the targets; `make sim BENCH=lock CORNER=ss_hot` runs one
-bench at one corner while designing. CI (`.ci/run`) installs what is missing,
-runs `make test` and prints `signoff/pending`.
+| bench | level | runs of the deck | tt | ss_cold | ss_hot | ff_cold | total |
+|---|---|---|---|---|---|---|---|
+| tune | top | 256 operating points, 9 codes of 5 ns | 5.5 | 5.8 | 5.6 | 6.7 | 23.7 |
+| lock | receiver | f0 11 ns, 4 bursts of 26 ns | 6.7 | 7.1 | 6.1 | 7.7 | 27.6 |
+| range | receiver | f0, 6 bursts of 36 ns while 110 MHz fails | 15.5 | 16.4 | 14.4 | 17.4 | 63.8 |
+| flat | receiver | f0 11 ns, 1 burst of 32 ns at three levels | 2.3 | 2.5 | 2.0 | 2.9 | 9.7 |
+| slicer | receiver | 10 samples of f0 7 ns and a burst of 27 ns | 20.7 | 22.0 | 13.7 | 20.6 | 77.0 |
+| chain | top | f0 8 ns, a burst of 99 ns | 11.6 | 13.3 | 10.8 | 15.1 | 50.8 |
+| data | receiver | f0 8 ns, a burst of 91 ns | 6.3 | 6.7 | 5.7 | 7.0 | 25.7 |
+| slicer_offset | slicer | 30 samples | 6.8 | 5.8 | | | 12.7 |
+| dac | DAC | 1 transient, 256 operating points (10 samples at tt) | 5.8 | 0.7 | 0.7 | 0.6 | 7.8 |
+| stab, dcop | receiver | AC and operating point | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
+| conv (mixer) | receiver, mixer extracted | f0, 2 bursts | 6.1 | 6.5 | 5.9 | 7.1 | 25.6 |
 
-## Benches
+`make test` took 2578 s of wall time on 8 cores and 260 CPU-minutes for
+the ganilo configuration, against 30 minutes and 200 CPU-minutes (design
+review R13, open, in signoff/pending).
 
-Plain ngspice decks in `benches/`, sharing `benches/stimulus.inc` (power
-levels, V̂_src, threshold, clock, source, start-up aids). Every deck carries
-the whole top (`spice/ganilo.spice`), so a time point costs ~2.5 ms (124 MOS
-at ~4.6 µs a Newton iteration, ~3.8 iterations a point: design review R8).
+## 5 Interface
 
-Minutes at tt are wall time in that CI run, with eight runs at a time on
-eight cores; time points are each run's stop time over tmax, summed over
-the runs of the deck (the simulator takes at least that many).
 
-| bench | runs of the deck | time points | tmax | minutes at tt |
-|---|---|---|---|---|
-| tune | 33 codes | 533,000 | 0.25 ps | 30 |
-| lock | f0, then 4 bursts | 712,000 | 0.25 ps | 38 |
-| range | f0, then 6 bursts | 399,000 | 0.5 ps | 22 |
-| flat | f0, then 3 bursts | 103,000 | 0.5 ps | 6 |
-| slicer | f0, then 1 burst; 10 samples | 101,000 a sample | 0.5 ps | 5 a sample |
-| chain | f0, then 1 burst | 232,000 | 0.5 ps | 12 |
-| data | f0, then 1 burst | 212,000 | 0.5 ps | 11 |
-| dac | 1 transient and 256 operating points | 56,000 | 10 ps | 0.5 |
-| stab | 6 AC sweeps | 1,550 frequencies | — | < 0.1 |
-| dcop | 1 operating point | — | — | < 0.1 |
-
-`make test` took 6091 s (101 minutes) in that run, against the 30 minutes
-planned (design review R8, open): the lock bench at 0.25 ps and the slicer's
-40 runs set the length, and the own row `lock_range` runs last.
-
-## Interface
+The pins of the top, `ganilo`, are listed below.
 
 | pin | direction | level |
 |---|---|---|
-| rfp, rfn | in | RF, 100 ohm differential source through DC blocks; DC ≈ 0.3 V set inside |
+| rfp, rfn | in | RF, 100 ohm differential source through DC blocks; DC ≈ 0.25 V set inside (the mixer, through ≥ 20 kΩ) |
 | d7..d0 | in | DAC code, 0/vdd; vtune = vdd/3 · code/256, f rises with code |
 | clk | in | slicer clock, 1 GHz, 0/vdd |
 | thp, thn | in | slicer threshold, DC at 0.3·vdd ± vthr/2 (vthr = 12 mV) |
@@ -138,45 +153,36 @@ planned (design review R8, open): the lock bench at 0.25 ps and the slicer's
 | iref | in | 100 µA from the bench, fed from vdd |
 | vdd, vss | supply | 1.08–1.32 V, ground |
 
-## Layout of the repository
+## 6 Layout of the repository
 
-    spice/      one block a file (hand-written subcircuits) and the top, ganilo.spice
-    benches/    ngspice decks, their stimulus and one post script (tune_span.py)
-    signoff/    ganilo.toml (benches, own rows), ganilo.limits.toml (locked copy), pending
-    docs/       review.md (design review table), design-notes.md (design failures)
-    Makefile    help, demo, test, sim, clean
+    spice/      one block a file and ganilo.spice (ganilo_rx and the top)
+    benches/    ngspice decks, stimulus.inc, post scripts, records.toml
+    layout/     klayout.db scripts of the drawn blocks (mixer.py)
+    signoff/    ganilo.toml, mixer.toml, the locked limits, pending
+    doc/        design_review.rst, design-notes.md, records/, mixer_layout.png
+    Makefile    the targets of section 2
     .ci/run     CI
 
-## What differs from the architecture, and why
+## 7 What differs from the architecture
 
-- **bias** has no `ib_slc`: the slicer is dynamic and takes its input common
-  mode from the threshold pins, so it needs no bias current.
-- **dac8** is an R-2R ladder with CMOS leg drivers (32 MOS) instead of the
-  two-level string (118 MOS with its decoding): the string doubled the time of
-  every bench (design notes, 18). It keeps full overdrive and monotonicity;
-  its 1-LSB settling misses the 8 ns own row, as the string's did.
-- **inj_gm**'s emitters are degenerated (33 Ω each, 90 fF between them): a
-  phase lead at 60 GHz that puts the LO nearly in phase with the RF at the
-  mixer, worth ~3 dB of gain above f0 (design notes, 21).
-- **Wire loads** in the top are estimates of the wires between blocks and
-  stay once osc_core and mixer are drawn (second review of the plan, case 5).
-- **Reading the bits**: chain and data read each bit one clock after its
-  last clock edge, the receiver's ~1 ns latency (design notes, 23).
-- **Integration method**: trapezoidal everywhere but in `slicer` and
-  `range`, which switch to gear where trap stopped (design notes, 22).
-- **Locking range** is searched in a bench of its own, `range`, so that it runs
-  beside `lock` instead of after it; `lock` runs bursts of 30 ns (±25 MHz) and
-  50 ns (±40 MHz), each 10 ns longer than its limit plus the 5 ns final window
-  needs, instead of 40 and 60 ns.
-- **tmax**: 0.25 ps in `tune` and `lock` (frequency and phase rows); 0.5 ps in
-  the other transient decks, the same in every run of each trim search.
-- **Start-up aids** in `benches/stimulus.inc`: vtune is held on 100 pF through
-  1 kΩ until 1.5 ns while the oscillator starts, and the slicer's coupled
-  inputs start charged to the offsets that the deck's own RF-off run measured;
-  both stand for a receiver that has been running for long (design notes,
-  19).
+- **bias** has no `ib_slc`: the slicer's preamplifiers and latch take no
+  bias current from it.
+- **Benches that hold one code** carry `ganilo_rx`, every block but the
+  DAC, with vtune driven by the DAC's ideal level behind its output
+  resistance at mid code (4.3 kΩ, `dac` bench, `rout_mid_kohm` at tt); `tune`
+  and `chain` carry the whole top.
+- **Bench sources have no corners** (tanh clock and envelopes, Gaussian
+  kick): a corner a few attoseconds after a time point stopped the
+  simulator on the oscillator pair (doc/records/stop.md).
+- **Lock bursts** start with the carrier in antiphase with the tank.
+- **The slicer** has a static preamplifier ahead of each input pair
+  (σ 1.52 mV at tt), and the DAC's fine steps rely on matching (design
+  notes, 33 and 34).
+- **The mixer's layout** is judged in its own configuration; `ganilo.toml`
+  still simulates its schematic, since the extracted mixer lowers f0 by
+  about 1 GHz (signoff/pending).
 
-## References
+## 8 References
 
 - "A 70.86 to 79.29 GHz Low-Power Self-Demodulator for OOK in 65 nm CMOS"
 - "A 60 GHz Low-Power Injection-Locked Oscillator with Frequency Sweeping in 65 nm CMOS"

@@ -236,3 +236,16 @@ whole top through the project's configuration.
     input pair (gain about 6), the threshold pair kept; sigma 1.52 mV at
     tt and 1.26 mV at ss_cold over 30 samples (doc/records/slicer_offset.md),
     158 to 275 uA at 1 GHz.
+35. **An operating point of the tune bench did not converge at ss_hot.**
+    Code 159: gmin and source stepping failed on the injector's npn13G2,
+    so f_code0, f_code255 and span16 had no figure at ss_hot (CI run of
+    a7810dd); the same point alone fails too. gmin 1e-10 for the 256
+    operating points converged code 159 but another code still failed
+    (scratch runs of the deck's first part, ss_hot). Open, in
+    signoff/pending; the next step is to take the DAC's outputs from an
+    operating point that does not carry the oscillator.
+36. **The range deck lost the offset it had found held.** `range_mhz = 0`
+    at every corner although the 50 MHz bursts held within 1.7 deg (CI run
+    of a7810dd). Cause: the deck tested the deviation after `destroy all`
+    had removed it. Fix: the deviation is kept in the constant plot before
+    the plot is destroyed.
