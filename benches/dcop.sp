@@ -1,12 +1,7 @@
 ganilo dcop: headroom at the operating point (design review R1)
-* Prints, for every signal-path npn13G2, its base-collector margin
-* vbc_margin_mv = 400 mV - Vbc: at a forward Vbc of 0.4 V the npn13G2 starts
-* to saturate (>= 0 asked; the oscillator pair swings further while it runs,
-* which the DC point does not show), and for every MOS that must stay
-* saturated, Vds - Vdsat from the kit's model (sat_mv, >= 0). Switches (mixer, DAC drivers), the
-* varactors and the dynamic slicer are not listed: they are meant to leave
-* saturation. Diode-connected devices are listed: they show the headroom of
-* the mirror they set. Code 128, RF source at zero amplitude.
+* ==========================================================================
+* dcop.sp   headroom at the operating point
+* ==========================================================================
 .include benches/stimulus.inc
 .include spice/ganilo.spice
 

@@ -1,27 +1,7 @@
 ganilo stab: stability of the baseband amplifier's loops, and its bandwidth
-* Prints pm_dm_deg and pm_cm_deg (phase margins of the differential feedback loop and of the
-* CMFB loop), bw_mhz (closed-loop -3 dB of the bbamp's outp-outn against its inp-inn) and
-* gain_db (at 1 MHz), with the whole top at its operating point (code 128, RF source at zero);
-* and slicer_tau_us, the time constant of the slicer's MIM coupling.
-*
-* Method: Middlebrook's double injection (Tian's form), both injections from outside the cell.
-*   The cell reaches each probe node through a 50 ohm rsil (Rs): the divider taps fbtp/fbtn
-*   reach fbp/fbn (gates of the feedback pair only), the CMFB diode node cb reaches ctg (gates
-*   of the controlled loads only). A floating current source I across Rs (from the driving
-*   node into the gate node) is, by Norton's theorem, a series voltage source V = I*Rs on the
-*   gate side of Rs; so with I = 1 A:
-*     voltage injection:  v_x = v(gate), v_y = v(gate) - Rs,   Tv = -v_y/v_x
-*     current injection:  I into the gate node; i_y = (v(drv) - v(gate))/Rs, i_x = 1 + i_y,
-*                         Ti = -i_y/i_x
-*     T = (Tv*Ti - 1)/(Tv + Ti + 2)
-*   Rs(f) is read from a replica of the same kit resistor in this deck (rsil w=1u l=6u, as
-*   xrsp/xrsn/xrsc in the cell): keep the two in step. Differential loop: injections of
-*   opposite sign at fbp and fbn (the circuit is symmetric, so the modes decouple); CM loop:
-*   at ctg. PM = 180 + phase(T) at |T| = 1, phase unwrapped from 0 at 10 kHz. If |T| never
-*   reaches 1 the measure fails and the run is void (not a pass).
-* Closed-loop response: an AC current into the IF nodes (the mixer's output) drives the
-* bbamp's gates; since they draw no current, v(bbp,bbn)/v(ifp,ifn) is the bbamp's own
-* voltage gain with its real load, the slicer.
+* ==========================================================================
+* stab.sp   loop stability, bandwidth, coupling and start-up
+* ==========================================================================
 .include benches/stimulus.inc
 .include spice/ganilo.spice
 
@@ -37,6 +17,8 @@ iin 0 xg.ifn dc 0 ac 0
 * plan's review, case 1: tau >= 100 us at every corner)
 iop 0 xg.bbp dc 0 ac 0
 ion 0 xg.bbn dc 0 ac 0
+* Loops by Middlebrook's double injection in Tian's form, through the 50 ohm
+* rsil probes of the bbamp: T = (Tv*Ti - 1)/(Tv + Ti + 2).
 * injection sources, all at AC 0 until a run switches one on
 ivp xg.xamp.fbtp xg.xamp.fbp dc 0 ac 0
 ivn xg.xamp.fbtn xg.xamp.fbn dc 0 ac 0

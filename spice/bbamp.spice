@@ -1,26 +1,6 @@
-* bbamp — fully differential folded-cascode baseband amplifier with CMFB; the resistive
-* feedback closes through a second input pair (differential-difference amplifier), so the
-* mixer sees gates only.
-*
-* Ports
-*   inp inn    mixer IF (DC ≈ 0.22-0.28 V); gates of pair A only, ≈ 0.5 pF a side (Miller
-*              included), so that R_mix·C_in <= 0.5 ns with the mixer's ≈ 0.95 kohm
-*   outp outn  to the slicer's MIM-coupled inputs (designed for 150 fF a side);
-*              outp - outn rises with inp - inn. Output CM ≈ 0.6·vdd (CMFB).
-*   ib         100 uA sourced in by the bias cell, sunk by the diode xmnb0: v(ib) ≈ 0.42 V tt.
-*   vdd vss    supply, ground.
-*
-* Topology: pmos pair A (inputs) and pmos pair B (feedback, gates fbp/fbn) fold into the nmos
-* sinks at xp/xn; nmos cascodes to the outputs; pmos loads from vdd (a fixed part on pb and a
-* CMFB-controlled part on ctg). Feedback: outp -> R1 -> fbtp -> R2 -> vss (beta ≈ 0.22), and
-* fbtp -> Rs -> fbp. Gain ≈ (gm_A/gm_B)/beta, reduced by the finite loop gain (6-8 dB):
-* ≈ 26 dB, -3 dB ≈ 320 MHz tt. CMFB: two nmos pairs sense outp/outn against vcm (DDA,
-* gates only); their reference-side current (cb, pmos diode) drives the controlled loads
-* through Rs (ctg).
-* Loop-probe nodes (stab bench): fbp/fbn drive gates of pair B only, ctg drives gates of the
-* controlled loads only; each is reached through a 50 ohm rsil (xrsp, xrsn, xrsc).
-* Unit pmos finger: 6u x 0.3u at pb ≈ 23 uA. Supply current ≈ 2.0 mA tt (ib not included).
-
+* ==========================================================================
+* bbamp.spice   folded-cascode baseband amplifier with CMFB
+* ==========================================================================
 .subckt bbamp inp inn outp outn ib vdd vss
 
 * --- bias: ib diode and the pmos reference line pb

@@ -1,16 +1,6 @@
-* bias — current references for the analog blocks, from the bench's one reference
-*
-* Job: sink the bench's 100 uA at iref and source 100 uA from each ib_* output into a block
-*   whose ib pin sits between 0.3 V and vdd - 0.2 V (within +-10% at every corner).
-* Ports: iref    100 uA from the bench, fed from vdd (diode-connected nmos here)
-*        ib_gm ib_osc ib_mix ib_amp   100 uA each, sourced from vdd by pmos mirrors
-*        vdd vss supply
-* Topology: nmos reference (4 units, stacked-diode cascode) -> nmos mirror (1 unit, 25 uA) -> pmos diode (1 unit)
-*   -> four pmos outputs of 4 units each (each group one instance
-*   of 4 units' width: one draw of a 4x area, the Pelgrom spread of 4 averaged units, at a
-*   quarter of the simulation cost). The 1:4 step through 25 uA keeps the total at
-*   100 + 25 + 400 = 525 uA (limit 600 uA). 
-*   The pmos outputs are simple long-channel mirrors: a cascode does not fit in 0.2 V at ss_cold.
+* ==========================================================================
+* bias.spice   current references from the bench reference
+* ==========================================================================
 .subckt bias iref ib_gm ib_osc ib_mix ib_amp vdd vss
 
 * ---- nmos reference: 4 units at 25 uA each, 20u/2u: moderate inversion, Vgs ~ Vth + 0.1 V

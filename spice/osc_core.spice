@@ -1,27 +1,6 @@
-* osc_core: 57-65 GHz LC oscillator core (the drawn block).
-* Cross-coupled npn13G2 pair, each base AC-coupled (MIM) from the opposite
-* collector and biased from vdd through a resistor; nmos tail mirrored from
-* ib; three sg13_lv nmos varactor banks, each AC-coupled to the tank (MIM)
-* with its gates biased from a tap of the ib resistor string, so the banks
-* turn off one after another as vtune rises (staggered offsets 0.06, 0.20,
-* 0.34 V above the mirror's diode). vtune drives the varactors' source/drain:
-* a higher vtune gives less capacitance and a higher frequency.
-*
-* tp tn    tank nodes (collectors); tank_ind's centre tap holds them at vdd
-* vtune    0 .. vdd/3 from dac8; it sees junctions and gate capacitance only
-* ib       100 uA sourced into the pin by the bias cell; the pin is the top of
-*          the tap string: 0.72 V at tt, 0.82 V at ss_cold (limit 0.88 V)
-* vdd vss  supply, ground
-*
-* Needs: no special .option (runs with the default trapezoidal rule at
-* tmax = 0.25 ps). Alone, with an ideal vtune source, the frequency settles
-* after the start-up kick to within 20 MHz of its final value in 2 ns and
-* within 3 MHz in 3 ns (block deck, tt, code 128: the tail gate and varactor
-* gate bias nodes, self-heating), then holds within 1 MHz to 9 ns. In the
-* top, vtune comes from the DAC's ~15 kohm and takes the varactors'
-* even-order charge while the amplitude builds: ~10 ns of drift unless the
-* bench holds vtune while the core starts (benches/stimulus.inc, start_hold;
-* design notes, 19).
+* ==========================================================================
+* osc_core.spice   60 GHz npn13G2 cross-coupled oscillator core
+* ==========================================================================
 .subckt osc_core tp tn vtune ib vdd vss
 
 * ---- cross-coupled pair

@@ -1,13 +1,6 @@
-* tank_ind: centre-tapped tank inductor of the 60 GHz oscillator, lumped.
-* Not drawn: the one lumped model of the IP (specification: "the tank
-* inductor is a lumped model of Q 10 outside the drawn core").
-*
-* tp tn   tank nodes (osc_core and inj_gm collectors, mixer LO taps)
-* ct      centre tap, to vdd in the top
-*
-* Two uncoupled halves, each an ideal L with the series R that gives Q = 10
-* at 60 GHz (R = 2*pi*60G*L/10). No mutual coupling is modelled: the
-* differential inductance is 2*L, the common-mode inductance L/2.
+* ==========================================================================
+* tank_ind.spice   centre-tapped tank inductor, lumped, Q 10
+* ==========================================================================
 .subckt tank_ind tp tn ct
 * L = 80.5 pH a half (161 pH differential) places the band against the
 * ~40..52 fF differential of osc_core, inj_gm and the mixer: 78 pH put code 0
