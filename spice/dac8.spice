@@ -80,6 +80,8 @@ xs2    p2   s2   vout vss  sg13_lv_nmos  w=12u   l=0.13u  ng=2
 xs3    p3   s3   vout vss  sg13_lv_nmos  w=16u   l=0.13u  ng=3
 
 * ---- pair decoder ----------------------------------------------------------
+* NOR2 of d7 and d6 a pair select; minimum widths, since each drives one
+* switch gate, with pmos 2x for the series stack
 xna0   s0   d7   vss  vss  sg13_lv_nmos  w=1u    l=0.13u
 xnb0   s0   d6   vss  vss  sg13_lv_nmos  w=1u    l=0.13u
 xpa0   s0   d7   ps0  vdd  sg13_lv_pmos  w=2u    l=0.13u
@@ -98,6 +100,8 @@ xpa3   s3   x7   ps3  vdd  sg13_lv_pmos  w=2u    l=0.13u
 xpb3   ps3  x6   vdd  vdd  sg13_lv_pmos  w=2u    l=0.13u
 
 * ---- complements -----------------------------------------------------------
+* x5..x7 drive tap and decoder gates (8u/4u); z0..z4 drive the wide segment
+* bypass switches, hence 24u/12u
 xip5   x5   d5   vdd  vdd  sg13_lv_pmos  w=8u    l=0.13u
 xin5   x5   d5   vss  vss  sg13_lv_nmos  w=4u    l=0.13u
 xip6   x6   d6   vdd  vdd  sg13_lv_pmos  w=8u    l=0.13u

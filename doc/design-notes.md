@@ -165,7 +165,7 @@ whole top through the project's configuration.
     the architecture's 1.6 mV, note 15) against a 12 mV threshold; the VBIC
     model at ff_cold, where the pair swings hardest. Open: in
     signoff/pending.
-26. **The simulator stops at ff_cold (open).** In the CI run (`.ci/run` on a
+26. **The simulator stops at ff_cold (closed by note 30).** In the CI run (`.ci/run` on a
     clean clone of 084490f, and the same in the run before it) ngspice
     stopped with "timestep too small" in an oscillator npn13G2 (VBIC) in
     flat at ff_cold (11.5 ns, trap), chain at ff_cold (65.5 ns, trap),
