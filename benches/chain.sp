@@ -22,6 +22,7 @@ ganilo chain: the whole circuit locks and demodulates a short OOK burst
 .csparam vs_m50 = vs_m50
 .csparam tmaxf  = tmax
 .csparam rtol   = rtol
+.csparam ttol   = ttol
 .csparam vsup   = vdd
 
 * ---- DUT and fixtures -----------------------------------------------------
@@ -37,12 +38,12 @@ benv   env  0  v = edge(tstart) - edge(tdata+1*tbit) + edge(tdata+2*tbit)
 +                 - edge(tdata+16*tbit)
 xsrc   rfp  rfn  env  rf_src  vs={vsig}  fc={fcar}
 xg     rfp rfn d7 d6 d5 d4 d3 d2 d1 d0 clk thp thn q qb iref vdd 0 ganilo
-bkick  xg.xrx.tn  xg.xrx.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
+bkick  xg.xrx.xfe.tn  xg.xrx.xfe.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
 * coupled slicer inputs at their long-run state (stimulus.inc)
-.ic v(xg.xrx.xslc.gp)={gpic} v(xg.xrx.xslc.gn)={gnic}
+.ic v(xg.xrx.xfe.xslc.gp)={gpic} v(xg.xrx.xfe.xslc.gn)={gnic}
 
 .control
-option numdgt=10 reltol=$&rtol
+option numdgt=10 reltol=$&rtol trtol=$&ttol
 let f0 = 0
 
 * ---- operating point of the coupled slicer inputs ------------------------
@@ -51,8 +52,8 @@ let gnop = 0
 let gpst = 0
 let gnst = 0
 op
-let gpop[0] = v(xg.xrx.xslc.gp)
-let gnop[0] = v(xg.xrx.xslc.gn)
+let gpop[0] = v(xg.xrx.xfe.xslc.gp)
+let gnop[0] = v(xg.xrx.xfe.xslc.gn)
 destroy all
 
 * ---- f0 and the settled RF-off state -------------------------------------
@@ -60,7 +61,7 @@ alterparam vsig = 0
 alterparam gpic = $&gpop
 alterparam gnic = $&gnop
 reset
-save v(xg.xrx.tp) v(xg.xrx.tn) v(xg.xrx.xslc.gp) v(xg.xrx.xslc.gn)
+save v(xg.xrx.xfe.tp) v(xg.xrx.xfe.tn) v(xg.xrx.xfe.xslc.gp) v(xg.xrx.xfe.xslc.gn)
 let tstop = tstart + 2n
 tran $&tmaxf $&tstop 0 $&tmaxf
 let tlast = time[length(time) - 1]
@@ -68,7 +69,7 @@ if tlast lt tstop*0.999999
   echo "ERROR: f0 run stopped at $&tlast s"
   quit 1
 end
-let vd = v(xg.xrx.tp) - v(xg.xrx.tn)
+let vd = v(xg.xrx.xfe.tp) - v(xg.xrx.xfe.tn)
 let ta = -1
 let tb = -1
 let gps = -99
@@ -76,8 +77,8 @@ let gns = -99
 let tg = tstop - 1n
 meas tran ta when vd=0 rise=1 td=$&tstart
 meas tran tb when vd=0 rise=61 td=$&tstart
-meas tran gps avg v(xg.xrx.xslc.gp) from=$&tg to=$&tstop
-meas tran gns avg v(xg.xrx.xslc.gn) from=$&tg to=$&tstop
+meas tran gps avg v(xg.xrx.xfe.xslc.gp) from=$&tg to=$&tstop
+meas tran gns avg v(xg.xrx.xfe.xslc.gn) from=$&tg to=$&tstop
 if ta lt 0 or tb lt 0 or gps eq -99 or gns eq -99
   echo "ERROR: f0 run: a measure failed"
   quit 1

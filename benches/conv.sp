@@ -8,7 +8,7 @@ ganilo conv: conversion gain at -50 dBm, mid code, mixer extracted
 .include spice/tank_ind.spice
 .include spice/osc_core.spice
 .include spice/bbamp.spice
-.include spice/slicer.spice
+.include spice/slicer_front.spice
 .include spice/ganilo.spice
 
 .param vsig = 0
@@ -18,6 +18,7 @@ ganilo conv: conversion gain at -50 dBm, mid code, mixer extracted
 .csparam vs_m50 = vs_m50
 .csparam tmaxf  = tmax
 .csparam rtol   = rtol
+.csparam ttol   = ttol
 
 * ---- DUT and fixtures -----------------------------------------------------
 vdd    vdd  0  {vdd}
@@ -25,11 +26,11 @@ xctl   iref thp thn clk vdd  bench_ctl
 xdac   vtune  dac_hold  code=128
 venv   env  0  pwl(0 0 {tstart-tenv/2} 0 {tstart+tenv/2} 1 1 1)
 xsrc   rfp  rfn  env  rf_src  vs={vsig}  fc={fcar}  ph={phc}
-xr     rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
+xr     rfp rfn vtune thp thn ssn ssp stn stp iref vdd 0 ganilo_fe
 ikick  xr.tn  xr.tp  pulse(0 {ikick} 10p 0.5p 0.5p 0.5p 1)
 
 .control
-option numdgt=10 reltol=$&rtol
+option numdgt=10 reltol=$&rtol trtol=$&ttol
 let tw    = 5n
 let blen  = 20n
 let f0    = 0

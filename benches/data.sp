@@ -22,6 +22,7 @@ ganilo data: a 1 Gb/s OOK pattern at -50 dBm (stretch row rate1g)
 .csparam vs_m50 = vs_m50
 .csparam tmaxf  = tmax
 .csparam rtol   = rtol
+.csparam ttol   = ttol
 .csparam vsup   = vdd
 
 * ---- DUT and fixtures -----------------------------------------------------
@@ -45,12 +46,12 @@ benv   env  0  v = edge(tstart) - edge(tdata+1*tbit) + edge(tdata+2*tbit)
 +                 - edge(tdata+64*tbit)
 xsrc   rfp  rfn  env  rf_src  vs={vsig}  fc={fcar}
 xr     rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
-bkick  xr.tn  xr.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
+bkick  xr.xfe.tn  xr.xfe.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
 * coupled slicer inputs at their long-run state (stimulus.inc)
-.ic v(xr.xslc.gp)={gpic} v(xr.xslc.gn)={gnic}
+.ic v(xr.xfe.xslc.gp)={gpic} v(xr.xfe.xslc.gn)={gnic}
 
 .control
-option numdgt=10 reltol=$&rtol
+option numdgt=10 reltol=$&rtol trtol=$&ttol
 let f0 = 0
 
 * ---- operating point of the coupled slicer inputs ------------------------
@@ -59,8 +60,8 @@ let gnop = 0
 let gpst = 0
 let gnst = 0
 op
-let gpop[0] = v(xr.xslc.gp)
-let gnop[0] = v(xr.xslc.gn)
+let gpop[0] = v(xr.xfe.xslc.gp)
+let gnop[0] = v(xr.xfe.xslc.gn)
 destroy all
 
 * ---- f0 and the settled RF-off state -------------------------------------
@@ -68,7 +69,7 @@ alterparam vsig = 0
 alterparam gpic = $&gpop
 alterparam gnic = $&gnop
 reset
-save v(xr.tp) v(xr.tn) v(xr.xslc.gp) v(xr.xslc.gn)
+save v(xr.xfe.tp) v(xr.xfe.tn) v(xr.xfe.xslc.gp) v(xr.xfe.xslc.gn)
 let tstop = tstart + 2n
 tran $&tmaxf $&tstop 0 $&tmaxf
 let tlast = time[length(time) - 1]
@@ -76,7 +77,7 @@ if tlast lt tstop*0.999999
   echo "ERROR: f0 run stopped at $&tlast s"
   quit 1
 end
-let vd = v(xr.tp) - v(xr.tn)
+let vd = v(xr.xfe.tp) - v(xr.xfe.tn)
 let ta = -1
 let tb = -1
 let gps = -99
@@ -84,8 +85,8 @@ let gns = -99
 let tg = tstop - 1n
 meas tran ta when vd=0 rise=1 td=$&tstart
 meas tran tb when vd=0 rise=61 td=$&tstart
-meas tran gps avg v(xr.xslc.gp) from=$&tg to=$&tstop
-meas tran gns avg v(xr.xslc.gn) from=$&tg to=$&tstop
+meas tran gps avg v(xr.xfe.xslc.gp) from=$&tg to=$&tstop
+meas tran gns avg v(xr.xfe.xslc.gn) from=$&tg to=$&tstop
 if ta lt 0 or tb lt 0 or gps eq -99 or gns eq -99
   echo "ERROR: f0 run: a measure failed"
   quit 1

@@ -22,6 +22,7 @@ ganilo flat: gain at the free-running frequency against power
 .csparam vs_m50 = vs_m50
 .csparam tmaxf  = tmax
 .csparam rtol   = rtol
+.csparam ttol   = ttol
 
 * ---- DUT and fixtures -----------------------------------------------------
 vdd    vdd  0  {vdd}
@@ -30,11 +31,11 @@ xdac   vtune  dac_hold  code=128
 benv   env  0  v = e45*edge(tstart) + (e50 - e45)*edge(tstart + t45)
 +                 + (1 - e50)*edge(tstart + t45 + t50)
 xsrc   rfp  rfn  env  rf_src  vs={vsig}  fc={fcar}
-xr     rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
+xr     rfp rfn vtune thp thn ssn ssp stn stp iref vdd 0 ganilo_fe
 bkick  xr.tn  xr.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
 
 .control
-option numdgt=10 reltol=$&rtol
+option numdgt=10 reltol=$&rtol trtol=$&ttol
 let tw    = 5n
 let f0    = 0
 let bboff = 0

@@ -12,6 +12,7 @@ ganilo lock: lock time and conversion gain at -50 dBm, mid code
 .csparam vs_m50 = vs_m50
 .csparam tmaxf  = tmax
 .csparam rtol   = rtol
+.csparam ttol   = ttol
 
 * ---- DUT and fixtures -----------------------------------------------------
 vdd    vdd  0  {vdd}
@@ -19,11 +20,11 @@ xctl   iref thp thn clk vdd  bench_ctl
 xdac   vtune  dac_hold  code=128
 benv   env  0  v = edge(tstart)
 xsrc   rfp  rfn  env  rf_src  vs={vsig}  fc={fcar}  ph={phc}
-xr     rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
+xr     rfp rfn vtune thp thn ssn ssp stn stp iref vdd 0 ganilo_fe
 bkick  xr.tn  xr.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
 
 .control
-option numdgt=10 reltol=$&rtol
+option numdgt=10 reltol=$&rtol trtol=$&ttol
 let tw    = 5n
 let f0    = 0
 let tx    = 0

@@ -11,6 +11,7 @@ ganilo range: locking range at -50 dBm, mid code
 .csparam vs_m50 = vs_m50
 .csparam tmaxf  = tmax
 .csparam rtol   = rtol
+.csparam ttol   = ttol
 
 * ---- DUT and fixtures -----------------------------------------------------
 vdd    vdd  0  {vdd}
@@ -18,12 +19,12 @@ xctl   iref thp thn clk vdd  bench_ctl
 xdac   vtune  dac_hold  code=128
 benv   env  0  v = edge(tstart)
 xsrc   rfp  rfn  env  rf_src  vs={vsig}  fc={fcar}
-xr     rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
+xr     rfp rfn vtune thp thn ssn ssp stn stp iref vdd 0 ganilo_fe
 bkick  xr.tn  xr.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
 
 .control
-option numdgt=10 reltol=$&rtol
-let tb_len = 30n
+option numdgt=10 reltol=$&rtol trtol=$&ttol
+let tb_len = 24n
 let f0     = 0
 let held   = vector(2)
 let phs    = vector(2)
@@ -57,7 +58,8 @@ echo "f0_ghz = $&f0_ghz"
 destroy all
 
 * ---- search on each side --------------------------------------------------
-* 110 MHz first; a side that does not hold it steps down by 30 MHz to 50.
+* 110 MHz first, which decides the row; a side that does not hold it tries
+* 50 MHz once, for a lower bound.
 * A burst holds lock when the tank phase against the carrier stays within
 * 10 deg of its mean over the last 5 ns for the last 10 ns.
 let side = 0
@@ -100,7 +102,7 @@ while side lt 2
     if dev_k le 10
       let held_k[0] = 1
     else
-      let off = off - 30e6
+      let off = off - 60e6
     end
   end
   if held_k gt 0.5

@@ -10,9 +10,9 @@ ganilo slicer: slicer decisions on the -50 dBm preamble and zeros
 .param gpic = 0
 .param gnic = 0
 * ones, then zeros; ones judged from tjudge after the rising edge
-.param tone   = 16n
+.param tone   = 12n
 .param tzero  = 5n
-.param tjudge = 12n
+.param tjudge = 8n
 .csparam tstart = tstart
 .csparam tone   = tone
 .csparam tzero  = tzero
@@ -21,6 +21,7 @@ ganilo slicer: slicer decisions on the -50 dBm preamble and zeros
 .csparam vs_m50 = vs_m50
 .csparam tmaxf  = tmax
 .csparam rtol   = rtol
+.csparam ttol   = ttol
 .csparam vsup   = vdd
 
 * ---- DUT and fixtures -----------------------------------------------------
@@ -30,11 +31,11 @@ xdac   vtune  dac_hold  code=128
 benv   env  0  v = edge(tstart) - edge(tstart + tone)
 xsrc   rfp  rfn  env  rf_src  vs={vsig}  fc={fcar}
 xr     rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
-bkick  xr.tn  xr.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
-.ic v(xr.xslc.gp)={gpic} v(xr.xslc.gn)={gnic}
+bkick  xr.xfe.tn  xr.xfe.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
+.ic v(xr.xfe.xslc.gp)={gpic} v(xr.xfe.xslc.gn)={gnic}
 
 .control
-option numdgt=10 reltol=$&rtol
+option numdgt=10 reltol=$&rtol trtol=$&ttol
 let f0   = 0
 let gpop = 0
 let gnop = 0
@@ -43,8 +44,8 @@ let gnst = 0
 
 * ---- operating point of the coupled inputs --------------------------------
 op
-let gpop[0] = v(xr.xslc.gp)
-let gnop[0] = v(xr.xslc.gn)
+let gpop[0] = v(xr.xfe.xslc.gp)
+let gnop[0] = v(xr.xfe.xslc.gn)
 destroy all
 
 * ---- f0 and the settled RF-off state --------------------------------------
@@ -52,7 +53,7 @@ alterparam vsig = 0
 alterparam gpic = $&gpop
 alterparam gnic = $&gnop
 reset
-save v(xr.tp) v(xr.tn) v(xr.xslc.gp) v(xr.xslc.gn)
+save v(xr.xfe.tp) v(xr.xfe.tn) v(xr.xfe.xslc.gp) v(xr.xfe.xslc.gn)
 let tstop = tstart + 1.2n
 tran $&tmaxf $&tstop 0 $&tmaxf
 let tlast = time[length(time) - 1]
@@ -60,7 +61,7 @@ if tlast lt tstop*0.999999
   echo "ERROR: slicer f0 run stopped at $&tlast s"
   quit 1
 end
-let vd = v(xr.tp) - v(xr.tn)
+let vd = v(xr.xfe.tp) - v(xr.xfe.tn)
 let ta = -1
 let tb = -1
 let gps = -99
@@ -68,8 +69,8 @@ let gns = -99
 let tg = tstop - 1n
 meas tran ta when vd=0 rise=1 td=$&tstart
 meas tran tb when vd=0 rise=61 td=$&tstart
-meas tran gps avg v(xr.xslc.gp) from=$&tg to=$&tstop
-meas tran gns avg v(xr.xslc.gn) from=$&tg to=$&tstop
+meas tran gps avg v(xr.xfe.xslc.gp) from=$&tg to=$&tstop
+meas tran gns avg v(xr.xfe.xslc.gn) from=$&tg to=$&tstop
 if ta lt 0 or tb lt 0 or gps eq -99 or gns eq -99
   echo "ERROR: slicer f0 run: a measure failed"
   quit 1
@@ -94,7 +95,7 @@ alterparam vsig = $&vs_m50
 alterparam gpic = $&gpi
 alterparam gnic = $&gni
 reset
-save v(q) v(xr.bbp) v(xr.bbn)
+save v(q) v(xr.xfe.bbp) v(xr.xfe.bbn)
 tran $&tmaxf $&tend 0 $&tmaxf
 let tlast = time[length(time) - 1]
 if tlast lt tend*0.999999
@@ -132,7 +133,7 @@ while tclk/2 + k*tclk + 0.75n lt tend
 end
 let t1a = tstart + tone - 5n
 let t1b = tstart + tone
-let vbb = v(xr.bbp) - v(xr.bbn)
+let vbb = v(xr.xfe.bbp) - v(xr.xfe.bbn)
 let bb1 = -99
 meas tran bb1 avg vbb from=$&t1a to=$&t1b
 let bb1_mv = bb1*1e3

@@ -25,7 +25,7 @@ xs   inp  inn  thp thn clk q qb vdd 0 slicer
 * ---- coupled inputs
 * Each search step starts the coupled inputs at their operating point plus the tested
 * difference, as after a long-held input: the preamplifier needs no settling.
-.ic v(xs.gp)={gpic} v(xs.gn)={gnic}
+.ic v(xs.xfr.gp)={gpic} v(xs.xfr.gn)={gnic}
 
 .control
 option numdgt=10
@@ -51,9 +51,9 @@ let k     = -2
 op
 let vsup[0] = v(vdd)
 let thr[0]  = v(thp) - v(thn)
-let gpop[0] = v(xs.gp)
-let gnop[0] = v(xs.gn)
-let cm_mv   = (v(xs.gp) + v(xs.gn))/2*1e3
+let gpop[0] = v(xs.xfr.gp)
+let gnop[0] = v(xs.xfr.gn)
+let cm_mv   = (v(xs.xfr.gp) + v(xs.xfr.gn))/2*1e3
 echo "coupled inputs at $&cm_mv mV"
 let lo[0] = thr - span
 let hi[0] = thr + span

@@ -11,31 +11,31 @@ xdac vtune dac_hold code=128
 venv env 0 0
 xsrc rfp rfn env rf_src vs=0 fc=60g
 xg rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
-iip 0 xg.ifp dc 0 ac 0
-iin 0 xg.ifn dc 0 ac 0
+iip 0 xg.xfe.ifp dc 0 ac 0
+iin 0 xg.xfe.ifn dc 0 ac 0
 * slicer coupling: an AC current into the bbamp outputs (second issue of the
 * plan's review, case 1: tau >= 100 us at every corner)
-iop 0 xg.bbp dc 0 ac 0
-ion 0 xg.bbn dc 0 ac 0
+iop 0 xg.xfe.bbp dc 0 ac 0
+ion 0 xg.xfe.bbn dc 0 ac 0
 * Loops by Middlebrook's double injection in Tian's form, through the 50 ohm
 * rsil probes of the bbamp: T = (Tv*Ti - 1)/(Tv + Ti + 2).
 * injection sources, all at AC 0 until a run switches one on
-ivp xg.xamp.fbtp xg.xamp.fbp dc 0 ac 0
-ivn xg.xamp.fbtn xg.xamp.fbn dc 0 ac 0
-ijp 0 xg.xamp.fbp dc 0 ac 0
-ijn 0 xg.xamp.fbn dc 0 ac 0
-ivc xg.xamp.cb xg.xamp.ctg dc 0 ac 0
-iic 0 xg.xamp.ctg dc 0 ac 0
+ivp xg.xfe.xamp.fbtp xg.xfe.xamp.fbp dc 0 ac 0
+ivn xg.xfe.xamp.fbtn xg.xfe.xamp.fbn dc 0 ac 0
+ijp 0 xg.xfe.xamp.fbp dc 0 ac 0
+ijn 0 xg.xfe.xamp.fbn dc 0 ac 0
+ivc xg.xfe.xamp.cb xg.xfe.xamp.ctg dc 0 ac 0
+iic 0 xg.xfe.xamp.ctg dc 0 ac 0
 * Rs replica, 1 A AC: v(rr) = Rs(f)
 xrrep rr 0 0 rsil w=1u l=6u
 irr 0 rr dc 0 ac 1
 
 * oscillator start-up: differential AC currents into the tank nodes and
 * into the pair's bases, at AC 0 until a run switches them on
-iyt1 0 xg.tp      dc 0 ac 0
-iyt2 0 xg.tn      dc 0 ac 0
-iyb1 0 xg.xosc.b1 dc 0 ac 0
-iyb2 0 xg.xosc.b2 dc 0 ac 0
+iyt1 0 xg.xfe.tp      dc 0 ac 0
+iyt2 0 xg.xfe.tn      dc 0 ac 0
+iyb1 0 xg.xfe.xosc.b1 dc 0 ac 0
+iyb2 0 xg.xfe.xosc.b2 dc 0 ac 0
 
 .control
 op
@@ -45,7 +45,7 @@ alter iin acmag=1m
 alter iin acphase=180
 ac dec 40 1e4 1e11
 let rs = v(rr)
-let gdb = db((v(xg.bbp)-v(xg.bbn))/(v(xg.ifp)-v(xg.ifn)))
+let gdb = db((v(xg.xfe.bbp)-v(xg.xfe.bbn))/(v(xg.xfe.ifp)-v(xg.xfe.ifn)))
 meas ac gain_db find gdb at=1e6
 let lim = gain_db-3
 meas ac f3db when gdb=lim fall=1
@@ -59,7 +59,7 @@ alter ivp acmag=1
 alter ivn acmag=1
 alter ivn acphase=180
 ac dec 40 1e4 1e11
-let vx = (v(xg.xamp.fbp)-v(xg.xamp.fbn))/2
+let vx = (v(xg.xfe.xamp.fbp)-v(xg.xfe.xamp.fbn))/2
 let tv_dm = -(vx - ac1.rs)/vx
 alter ivp acmag=0
 alter ivn acmag=0
@@ -68,20 +68,20 @@ alter ijp acmag=1
 alter ijn acmag=1
 alter ijn acphase=180
 ac dec 40 1e4 1e11
-let iy = ((v(xg.xamp.fbtp)-v(xg.xamp.fbp))-(v(xg.xamp.fbtn)-v(xg.xamp.fbn)))/2/ac1.rs
+let iy = ((v(xg.xfe.xamp.fbtp)-v(xg.xfe.xamp.fbp))-(v(xg.xfe.xamp.fbtn)-v(xg.xfe.xamp.fbn)))/2/ac1.rs
 let ti_dm = -iy/(1+iy)
 alter ijp acmag=0
 alter ijn acmag=0
 * 4: common-mode voltage injection (cb -> ctg)
 alter ivc acmag=1
 ac dec 40 1e4 1e11
-let vx = v(xg.xamp.ctg)
+let vx = v(xg.xfe.xamp.ctg)
 let tv_cm = -(vx - ac1.rs)/vx
 alter ivc acmag=0
 * 5: common-mode current injection
 alter iic acmag=1
 ac dec 40 1e4 1e11
-let iy = (v(xg.xamp.cb)-v(xg.xamp.ctg))/ac1.rs
+let iy = (v(xg.xfe.xamp.cb)-v(xg.xfe.xamp.ctg))/ac1.rs
 let ti_cm = -iy/(1+iy)
 * loop gains and margins
 let t_dm = (ac2.tv_dm*ac3.ti_dm-1)/(ac2.tv_dm+ac3.ti_dm+2)
@@ -113,7 +113,7 @@ alter iop acmag=1m
 alter ion acmag=1m
 alter ion acphase=180
 ac dec 20 1 1e7
-let hp = db((v(xg.xslc.gp)-v(xg.xslc.gn))/(v(xg.bbp)-v(xg.bbn)))
+let hp = db((v(xg.xfe.xslc.gp)-v(xg.xfe.xslc.gn))/(v(xg.xfe.bbp)-v(xg.xfe.bbn)))
 meas ac hpmax max hp
 let hplim = hpmax - 3
 meas ac fhp when hp=hplim rise=1
@@ -138,8 +138,8 @@ foreach lg_code 0 128 255
   alter iyt2 acphase=180
   ac lin 2001 40g 80g
   set lg_plot = $curplot
-  let vd = v(xg.tp) - v(xg.tn)
-  let vb = v(xg.xosc.b1) - v(xg.xosc.b2)
+  let vd = v(xg.xfe.tp) - v(xg.xfe.tn)
+  let vb = v(xg.xfe.xosc.b1) - v(xg.xfe.xosc.b2)
   alter iyt1 acmag=0
   alter iyt2 acmag=0
   alter iyb1 acmag=0.5
@@ -150,8 +150,8 @@ foreach lg_code 0 128 255
   alter iyb2 acmag=0
   let vd1 = {$lg_plot}.vd
   let vb1 = {$lg_plot}.vb
-  let vd2 = v(xg.tp) - v(xg.tn)
-  let vb2 = v(xg.xosc.b1) - v(xg.xosc.b2)
+  let vd2 = v(xg.xfe.tp) - v(xg.xfe.tn)
+  let vb2 = v(xg.xfe.xosc.b1) - v(xg.xfe.xosc.b2)
   let ytot = 1/vd1
   let ypas = 1/(vd1 - vb1/vb2*vd2)
   let y_im = imag(ytot)

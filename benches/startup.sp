@@ -18,11 +18,11 @@ xcode  d7 d6 d5 d4 d3 d2 d1 d0  code_pins  code={code}
 venv   env  0  0
 xsrc   rfp  rfn  env  rf_src  vs=0  fc=60g
 xg     rfp rfn d7 d6 d5 d4 d3 d2 d1 d0 clk thp thn q qb iref vdd 0 ganilo
-bkick  xg.xrx.tn  xg.xrx.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
+bkick  xg.xrx.xfe.tn  xg.xrx.xfe.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
 
 .control
 option numdgt=10 reltol=$&rtol
-save v(xg.xrx.tp) v(xg.xrx.tn) v(xg.vtune)
+save v(xg.xrx.xfe.tp) v(xg.xrx.xfe.tn) v(xg.vtune)
 tran $&tmaxf $&tlong 0 $&tmaxf
 let tlast = time[length(time) - 1]
 if tlast lt tlong*0.999999
@@ -31,7 +31,7 @@ if tlast lt tlong*0.999999
 end
 
 * ---- frequency over windows of 25 periods ---------------------------------
-let vd = v(xg.xrx.tp) - v(xg.xrx.tn)
+let vd = v(xg.xrx.xfe.tp) - v(xg.xrx.xfe.tn)
 let tc = -1
 meas tran tc when vd=0 rise=40
 if tc lt 0

@@ -35,6 +35,7 @@
 * prewarps its count for the trapezoidal rule at this step.
 .param tmax = 0.5p
 .param rtol = 1e-4
+.param ttol = 7
 
 * ---- start of a run -------------------------------------------------------
 * A Gaussian 40 uA, 1 ps pulse into tp and out of tn moves 43 aC onto ~40 fF

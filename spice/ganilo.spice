@@ -2,10 +2,10 @@
 * ganilo.spice   top level and receiver level, wiring only
 * ==========================================================================
 
-* ---- receiver: every block but the DAC -------------------------------------
-* Benches that hold one code carry this level and drive vtune as the DAC
-* would; the top adds the DAC.
-.subckt ganilo_rx rfp rfn vtune clk thp thn q qb iref vdd vss
+* ---- front end: every block but the DAC and the slicer's latch -------------
+* Benches that judge no decision carry this level and drive vtune as the DAC
+* would; the slicer's front half stays as the baseband amplifier's load.
+.subckt ganilo_fe rfp rfn vtune thp thn ssn ssp stn stp iref vdd vss
 xbias  iref  ib_gm  ib_osc  ib_mix  ib_amp  vdd  vss  bias
 xgm    rfp   rfn    tp      tn      ib_gm   vdd  vss  inj_gm
 xind   tp    tn     vdd     tank_ind
@@ -13,7 +13,7 @@ xosc   tp    tn     vtune   ib_osc  vdd     vss  osc_core
 xmix   rfp   rfn    tp      tn      ifp     ifn  ib_mix  vdd  vss  mixer
 * IF crossed: a locked burst steps bbp - bbn positive
 xamp   ifn   ifp    bbp     bbn     ib_amp  vdd  vss  bbamp
-xslc   bbp   bbn    thp     thn     clk     q    qb   vdd  vss  slicer
+xslc   bbp   bbn    thp     thn     ssn     ssp  stn  stp  vdd  vss  slicer_front
 
 * ---- wire loads between blocks ----------------------------------------------
 * Estimates of the joins, not of wiring inside a block: they stay when
@@ -25,6 +25,12 @@ cwrfp  rfp    vss  3f    $ pin to the mixer's RF side
 cwrfn  rfn    vss  3f
 cwifp  ifp    vss  2f    $ mixer IF to the bbamp gates
 cwifn  ifn    vss  2f
+.ends ganilo_fe
+
+* ---- receiver: every block but the DAC -------------------------------------
+.subckt ganilo_rx rfp rfn vtune clk thp thn q qb iref vdd vss
+xfe    rfp  rfn  vtune  thp  thn  ssn  ssp  stn  stp  iref  vdd  vss  ganilo_fe
+xlt    ssn  ssp  stn    stp  clk  q    qb   vdd  vss  slicer_latch
 .ends ganilo_rx
 
 * ---- top ------------------------------------------------------------------

@@ -242,10 +242,44 @@ whole top through the project's configuration.
     a7810dd); the same point alone fails too. gmin 1e-10 for the 256
     operating points converged code 159 but another code still failed
     (scratch runs of the deck's first part, ss_hot). Open, in
-    signoff/pending; the next step is to take the DAC's outputs from an
-    operating point that does not carry the oscillator.
+    signoff/pending; closed by note 37.
 36. **The range deck lost the offset it had found held.** `range_mhz = 0`
     at every corner although the 50 MHz bursts held within 1.7 deg (CI run
     of a7810dd). Cause: the deck tested the deviation after `destroy all`
     had removed it. Fix: the deviation is kept in the constant plot before
     the plot is destroyed.
+
+## Corners, budget and faults (third build)
+
+37. **The tune bench's operating points (closes note 35).** A separate
+    operating point at each code failed at ss_hot. Cause: each `op` starts
+    from nothing, and the injector's npn13G2 stops gmin and source stepping
+    at some codes. Fix: one DC sweep of a code level that drives the code
+    pins, each point starting from the last; `signoff sim ... tune
+    --corner ss_hot` now gives f_code0 56.44 GHz, f_code255 63.72 GHz,
+    span16 538 MHz, with all 256 DAC outputs monotonic.
+38. **Injection into the pair's bases (fourth attempt on the locking
+    range, note 32).** Scratch variants with the injector's collectors
+    AC-coupled into b1/b2 gave 0 to 50 MHz of range (range deck copy, tt)
+    and loop gain 1.23 to 1.78 at code 0 (tt and ss_hot, `stab` copies),
+    against 50 MHz and 2.30 / 1.60 on the tank. Cause: each base is a 0.55
+    to 0.7 tap of the coupling divider and takes the injector's ~12 fF,
+    and the oscillating pair adds only ~0.2 on top of the divider. Fix:
+    none kept; injection stays on the tank. The range needs more injected
+    current (an input match at the pins) or a higher-Q tank.
+39. **A longer time step saves nothing.** tmax 1 ps gave gain 21.09 dB
+    against 19.75 at 0.5 ps and 19.87 at 0.25 ps, in the same CPU time as
+    0.5 ps (`signoff sim ... lock --corner tt --at tmax=...`). Cause: the
+    truncation-error control holds the step near 0.5 ps anyway, and at
+    1 ps the carrier's sampled phase moves the locked phase. Fix: none;
+    every 60 GHz transient stays at 0.5 ps (doc/records/timestep.md).
+40. **The slicer's latch cost every bench that judges no decision.** Lock
+    at tt took 7.6 CPU-minutes with the whole receiver. Cause: the clocked
+    latch's 25 MOS switch every nanosecond in every transient. Fix: the
+    slicer is split into its front (coupling and preamplifiers) and its
+    latch; tune, lock, range, flat and conv carry the front end, whose
+    slicer front stays the amplifier's load. Lock at tt took 4.5
+    CPU-minutes with the same figures (t25 4.42 against 4.41 ns, gain
+    19.756 against 19.750 dB); stab and dcop keep the whole receiver, as
+    the latch's gates move the amplifier's bandwidth by 4%.
+

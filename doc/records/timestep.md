@@ -37,14 +37,32 @@ reltol: the same scratch deck at 0.5 ps with reltol 1e-3 counted 61.5969 GHz
 prewarped (11 MHz below 1e-4) with 9% fewer Newton iterations (38,546 against
 42,395). reltol stays 1e-4.
 
-## 3 Not run yet
+## 3 The lock bench at three steps
 
-A run of each trim bench (lock, flat, range, slicer, chain, data) at 0.25
-and 0.5 ps and at reltol 1e-3 and 1e-4 (`make timestep BENCH=...`), which
-would bound lock time, gain and decisions against the step, has not been
-made on this build.
+`signoff sim signoff/ganilo.toml lock --corner tt --at tmax=0.5e-12,1e-12`
+and the same with `--at tmax=0.25e-12`, on the whole receiver (third build
+before the slicer's split, design notes, 40). The carrier sits at f0 ± 25
+MHz from the f0 that each run measured at its own step.
 
-## 4 Codes of the tune bench
+| tmax (ps) | f0 (GHz) | t25 (ns) | t40 (ns) | gain +25 / -25 MHz (dB) | CPU-minutes |
+|---|---|---|---|---|---|
+| 0.25 | 61.630 | 4.57 | 5.12 | 19.87 / 21.61 | 10.6 |
+| 0.5 | 61.460 | 4.41 | 4.95 | 19.75 / 21.63 | 7.7 |
+| 1 | 61.209 | 3.96 | 4.29 | 21.09 / 21.12 | 7.6 |
+
+At 0.5 ps the lock times are within 4% of the 0.25 ps run and the gain
+within 0.12 dB, inside the tolerance of the architecture (lock time 10%,
+gain 0.2 dB). At 1 ps the gain moves by 1.3 dB and the run costs as much
+as at 0.5 ps, since the truncation-error control holds the step near
+0.5 ps. Every 60 GHz transient stays at 0.5 ps.
+
+## 4 Not run yet
+
+The runs of range, flat, slicer, chain and data at 0.25 ps and at reltol
+1e-3 (`make timestep BENCH=...`) have not been made; they share the lock
+bench's blocks and step.
+
+## 5 Codes of the tune bench
 
 Codes 32 apart give the steepest 16 codes within 0.5% of codes 16 apart: on
 the tune.dat of a run of 14 codes 16 apart at tt (the first build's core,
