@@ -6,6 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 STEPS   ?= 0.25e-12,0.5e-12
 RECORDS := benches/records.toml
+CROSS   := ss_cold,ss_cold_bcs,ff_hot,ff_hot_wcs
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -13,7 +14,7 @@ ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
 $(error PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT='$(PDK_ROOT)'): ganilo needs the IHP SG13G2 kit)
 endif
 
-.PHONY: help demo test sim layout timestep startup mismatch clean
+.PHONY: help demo test sim layout timestep startup mismatch crossings clean
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | column -t -s $$'\t'
@@ -44,7 +45,13 @@ startup: ## frequency settling after start-up at CORNER (doc/records/startup.md)
 	signoff sim $(RECORDS) startup --corner $(CORNER) --at code=0,128,255
 
 mismatch: ## slicer offset over 200 fixed-seed samples at tt (doc/records/mismatch.md)
-	signoff sim signoff/ganilo.toml slicer_offset --corner tt --samples 200
+	signoff sim signoff/ganilo.toml slicer_offset --corner tt --samples 200 -j 2
+
+crossings: ## each block's shortest bench at the crossing corners (doc/records/crossings.md)
+	@status=0; \
+	signoff sim $(RECORDS) dcop stab dac lock --corner $(CROSS) --samples 0 -j 2 --out build/signoff/crossings || status=1; \
+	signoff sim $(RECORDS) slicer_offset --corner $(CROSS) --samples 10 -j 2 --out build/signoff/crossings.slicer || status=1; \
+	exit $$status
 
 clean: ## remove build/
 	rm -rf build

@@ -50,6 +50,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed stands in
 | `make timestep BENCH=...` | convergence of a bench in tmax and reltol at tt |
 | `make startup CORNER=...` | frequency settling after start-up |
 | `make mismatch` | slicer offset over 200 samples at tt |
+| `make crossings` | each block's shortest bench at the crossing corners |
 
 CI (`.ci/run`) installs what is missing, runs `make test`, prints the CPU
 time, each bench's CPU-minutes and `signoff/pending`.

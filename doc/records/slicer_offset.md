@@ -11,4 +11,5 @@ mismatch sample (30 samples a corner).
 | ss_cold | 1.26 mV | -0.50 mV | -2.83 mV | +1.86 mV |
 
 The budget is 1.6 mV. The same search runs in CI as the own row
-slicer_sigma. `make mismatch` (200 samples at tt) has not been run.
+slicer_sigma. `make mismatch` gives 1.40 mV over 200 samples at tt
+(doc/records/mismatch.md).

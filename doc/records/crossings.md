@@ -1,0 +1,198 @@
+# Crossing corners
+
+## 1 What was run
+
+`make crossings` runs each block's shortest bench once at four corners, on
+the schematics, through the record configuration `benches/records.toml`.
+That configuration includes the project's own, so the locked limits, the
+benches and the own rows come with it, and it adds the three corners that
+the sign-off lacks. The two commands are:
+
+    signoff sim benches/records.toml dcop stab dac lock --corner ss_cold,ss_cold_bcs,ff_hot,ff_hot_wcs --samples 0 -j 2 --out build/signoff/crossings
+    signoff sim benches/records.toml slicer_offset --corner ss_cold,ss_cold_bcs,ff_hot,ff_hot_wcs --samples 10 -j 2 --out build/signoff/crossings.slicer
+
+The corners are the MOS corners "ss and cold" and "ff and hot at 1.08 V",
+each with the passives and HBTs of its own side and of the other side. The
+table below lists them. ss_cold is the sign-off's own corner, run again
+here as the reference on the same commit.
+
+| corner | MOS | vdd | temp | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold | ss | 1.08 V | -20 C | wcs |
+| ss_cold_bcs | ss | 1.08 V | -20 C | bcs |
+| ff_hot | ff | 1.08 V | 85 C | bcs |
+| ff_hot_wcs | ff | 1.08 V | 85 C | wcs |
+
+Each block is exercised by the benches below.
+
+| bench | blocks | what it gives |
+|---|---|---|
+| dcop | bias, inj_gm, osc_core, mixer, bbamp | Vbc of the four signal-path npn13G2, Vds - Vdsat of 44 MOS |
+| stab | bbamp, osc_core, tank_ind, slicer coupling | loop margins and bandwidth, slicer coupling time constant, oscillator loop gain at codes 0, 128, 255 |
+| dac | dac8 | settling, output resistance, current, monotonicity without mismatch |
+| slicer_offset | slicer | input-referred offset in fixed-seed samples 1 to 10 |
+| lock | inj_gm, osc_core, tank_ind, mixer, bbamp | f0, lock time and gain at -50 dBm, mid code, 25 and 40 MHz off |
+
+`--samples 0` leaves out the DAC's monotonicity row with its ten samples,
+so the dac bench runs once without mismatch and its `nonmono` figure is
+printed but not judged. The slicer's sigma over 10 samples is uncertain by
+about 25%.
+
+`make crossings` took 32.3 CPU-minutes (user and system time of the make),
+16.3 minutes of wall time with two ngspice at a time. The table gives the
+CPU-minutes of each bench from its run folders (`benches/cpu_minutes.py`).
+
+| bench | ss_cold | ss_cold_bcs | ff_hot | ff_hot_wcs | total |
+|---|---|---|---|---|---|
+| lock | 6.3 | 7.1 | 5.9 | 5.6 | 24.9 |
+| dac | 0.5 | 0.5 | 0.4 | 0.5 | 1.9 |
+| stab | 0.0 | 0.0 | 0.0 | 0.1 | 0.2 |
+| dcop | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| slicer_offset | 1.3 | 1.4 | 1.4 | 1.3 | 5.4 |
+
+## 2 Results
+
+Each table gives a bench's figures at the four corners against their
+limits. A row with a minimum shows the least value of the run, a row with a
+maximum the greatest. Misses are in bold.
+
+The first table gives the operating point (dcop).
+
+| row | limit | ss_cold | ss_cold_bcs | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|
+| hbt_vbc (mV) | >= 0 | 398.7 | 394.6 | 396.0 | 407.8 |
+| mos_sat (mV) | >= 0 | 19.3 | 48.5 | 52.9 | 30.6 |
+
+The next gives the loops, the slicer's coupling and the oscillator's
+start-up (stab).
+
+| row | limit | ss_cold | ss_cold_bcs | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|
+| stability_dm (degrees) | >= 45 | 99.2 | 101.2 | 118.3 | 114.3 |
+| stability_cm (degrees) | >= 45 | 109.3 | 112.1 | 119.0 | 114.7 |
+| bbamp_bw (MHz) | >= 300 | 359.2 | 369.0 | 371.3 | 359.4 |
+| slicer_tau (us) | >= 100 | 178.3 | 102.9 | 207.1 | 311.0 |
+| osc_loop_gain, code 0 | >= 2 | **1.87** | 2.89 | 2.49 | **1.62** |
+| osc_loop_gain, code 128 | >= 2 | 2.10 | 3.36 | 2.80 | **1.76** |
+| osc_loop_gain, code 255 | >= 2 | 2.40 | 3.98 | 3.23 | **1.95** |
+| tank resonance, code 0 to 255 (GHz) | | 55.0 to 63.6 | 57.9 to 68.2 | 57.1 to 66.0 | 54.1 to 61.4 |
+
+The DAC alone (dac) gives the table below.
+
+| row | limit | ss_cold | ss_cold_bcs | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|
+| dac_lsb (ns) | <= 8 | 6.93 | 5.76 | 5.79 | 6.96 |
+| dac_3lsb (ns) | <= 8 | 7.26 | 6.28 | 6.02 | 7.21 |
+| dac_fs (ns) | <= 30 | 0.63 | 0.64 | 0.59 | 0.60 |
+| dac_rout (kohm) | <= 8 | 7.68 | 6.40 | 6.28 | 7.59 |
+| dac_current (uA) | <= 50 | 33.1 | 40.2 | 40.0 | 33.0 |
+| nonmono, no mismatch (codes) | (not judged) | 0 | 0 | 0 | 0 |
+
+The slicer's offset over samples 1 to 10 (slicer_offset) is given below.
+
+| row | limit | ss_cold | ss_cold_bcs | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|
+| slicer_sigma (mV) | <= 1.6 | 1.25 | 1.35 | **1.71** | **1.602** |
+| mean (mV) | | -0.02 | -0.27 | -0.08 | -0.28 |
+| least (mV) | | -1.77 | -2.11 | -2.11 | -2.27 |
+| greatest (mV) | | +1.86 | +1.70 | +2.48 | +2.08 |
+| supply current at 1 GHz (uA) | | 151 to 158 | 166 to 173 | 211 to 220 | 193 to 204 |
+
+Every sample gave a figure. No transient stopped and every bracket held.
+In 7 of the 40 searches some steps left q and qb short of full swing at the
+read time (sample 5 at ss_cold, samples 1, 2, 4 and 5 at ss_cold_bcs,
+samples 3 and 7 at ff_hot_wcs). Those steps lay within 0.11 mV of the
+sample's trip point, except one step of sample 5 at ss_cold and one of
+sample 2 at ss_cold_bcs, 0.73 and 0.67 mV below it, where the latch at ss
+and -20 C had not finished at the read time. The search took the larger of
+q and qb at each, as in the 200-sample record (doc/records/mismatch.md).
+
+The last table gives lock at mid code and -50 dBm (lock). lock25 and
+lock40 are the longer of the two sides, gain the lower of the two 25 MHz
+bursts.
+
+| row | limit | ss_cold | ss_cold_bcs | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|
+| f0 at code 128 (GHz) | | 60.59 | 64.26 | 61.98 | 58.29 |
+| lock25 (ns) | <= 20 | 4.44 | 3.31 | 3.28 | 3.80 |
+| lock40 (ns) | <= 40 | 5.06 | 3.53 | 3.81 | 4.55 |
+| gain (dB) | >= 18 | 20.57 | 19.97 | 19.99 | 19.61 |
+| gain at 40 MHz off, lower side (dB) | | 19.11 | 18.56 | 18.82 | 18.13 |
+
+A lock time of 0 ns (ss_cold at -40 MHz, ff_hot and ff_hot_wcs at -25 and
+-40 MHz) is the bench's measure finding the tank's phase within 10 degrees
+of its final value from the burst's start on. The bench does not print the
+phase at the start, so these zeros were not checked further here.
+
+## 3 Misses
+
+Each miss of `make crossings` is listed with its likely cause. The misses
+of the tune run follow in section 4.
+
+- **osc_loop_gain at ff_hot_wcs**: 1.62, 1.76 and 1.95 at codes 0, 128 and
+  255 against 2. The wcs npn13G2 and passives at 85 C are the likely cause,
+  as at the sign-off's ss_hot (1.60 in CI), since the same MOS corner with
+  bcs gives 2.49 to 3.23.
+- **osc_loop_gain at ss_cold, code 0**: 1.87 against 2. This is the CI run's
+  figure, already open in signoff/pending (design review R11).
+- **slicer_sigma at ff_hot and ff_hot_wcs**: 1.71 and 1.602 mV against 1.6
+  over 10 samples. The same seeds change order against tt (sample 9 moves
+  from +0.36 mV to -2.11 mV), so at fast, hot MOS and 1.08 V devices other
+  than the preamplifier pairs, most likely the latch's small cross-coupled
+  pairs, carry more of the offset. The same ten seeds give 1.57 mV at tt,
+  where 200 samples give 1.40 mV.
+
+Two figures are met with little margin. slicer_tau at ss_cold_bcs is
+102.9 us against 100 us. The gain at 40 MHz below f0 falls to 18.13 dB at
+ff_hot_wcs, where no row applies.
+
+## 4 Frequency coverage at the crossings
+
+The lock bench's f0 at mid code moved by 3.7 GHz between the two passive
+sides of each MOS corner, so the tune bench was run once more at the two
+outer corners, outside `make crossings`:
+
+    signoff sim benches/records.toml tune --corner ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out build/signoff/crossings.tune
+
+It took 11.0 CPU-minutes (5.4 at ss_cold_bcs, 5.6 at ff_hot_wcs), 5.6
+minutes of wall time. The table gives its figures against the limits.
+
+| row | limit | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|
+| f_code0 (GHz) | <= 59 | **60.56** | **none** (55.36 counted) |
+| f_code255 (GHz) | >= 63 | 68.33 | **none** (62.42 counted) |
+| span16 (MHz) | <= 800 | 550.7 | **none** |
+| cover57, stretch (GHz) | <= 57 | **60.56** | **none** |
+| cover64, stretch (GHz) | >= 64 | 68.33 | **none** |
+| lo_offset_sweep (mV) | <= 3 | **15.6** | **none** (1.78 printed) |
+
+At ff_hot_wcs the run is void. The whole top's operating point did not
+converge at codes 60, 110, 147 and 154 of the 256 (gmin and source stepping
+failed, "trouble with xg.xrx.xgm.xq1", the injector's npn13G2), so signoff
+takes no figure from it. The nine transient codes of the same run did
+complete, and their prewarped counts are given in brackets, 55.36 GHz at
+code 0 and 62.42 GHz at code 255.
+
+Each miss of the tune run is listed with its likely cause.
+
+- **f_code0 and cover57 at ss_cold_bcs**: 60.56 GHz against 59. The bcs
+  MIM capacitors and HBTs raise the band by 3.7 GHz against wcs at the same
+  MOS corner, and ss MOS at -20 C raises it by a further 2.3 GHz against ff
+  at 85 C (f0 at mid code, lock bench). The sign-off pairs ss with wcs, so
+  that the two shifts cancel, and this crossing adds them.
+- **f_code0, f_code255, span16, cover57, cover64 and lo_offset_sweep at
+  ff_hot_wcs**: no figure. The likely cause is the operating-point failure
+  on the injector's npn13G2 that CI met at ss_hot (design notes, 35). The
+  count of 62.42 GHz at code 255 lies under the 63 GHz of f_code255, since
+  the wcs passives and HBTs with ff MOS at 85 C lower the band by the same
+  two shifts.
+- **lo_offset_sweep at ss_cold_bcs**: 15.6 mV against 3. The row is open in
+  signoff/pending at the sign-off corners (11.3 to 20.7 mV in CI).
+
+## 5 Not run
+
+The chain, flat, range and slicer benches (the slicer's decisions with a
+burst) were not run at the crossing corners, nor was tune at ss_cold and
+ff_hot. The DAC's monotonicity was not run with mismatch. Every figure here
+is on the schematics. The rows that name the extracted core hold on the
+schematic until the core is drawn.
