@@ -37,6 +37,9 @@ build/gds/%.gds: layout/%.py
 doc/mixer_layout.png: layout/mixer.py ## picture of the mixer layout
 	$(KLAYOUT) -r $< -rd png=$@
 
+doc/osc_core_layout.png: layout/osc_core.py ## picture of the oscillator core layout
+	$(KLAYOUT) -r $< -rd png=$@
+
 timestep: ## convergence of BENCH in tmax and reltol at tt (doc/records/timestep.md)
 	signoff sim signoff/ganilo.toml $(BENCH) --corner tt --at tmax=$(STEPS)
 	signoff sim signoff/ganilo.toml $(BENCH) --corner tt --at rtol=1e-3,1e-4

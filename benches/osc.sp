@@ -20,7 +20,7 @@ xsrc   rfp  rfn  env  rf_src  vs=0  fc=60g
 xr     rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
 bkick  xr.tn  xr.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
 
-* The count starts 4 ns after the start, as in the tune bench.
+* count window from 4 ns, as in tune
 .param tcount = 4n
 .csparam tstart = tcount
 .csparam tmaxf  = tmax
@@ -31,7 +31,7 @@ option numdgt=10 reltol=$&rtol
 let nper  = 60
 let tstop = tstart + (nper + 3)/55e9
 
-* ---- operating point --------------------------------------------------------
+* ---- operating point ------------------------------------------------------
 let vtop = -1
 op
 let vtop = v(vtune)
