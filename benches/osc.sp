@@ -8,7 +8,7 @@ ganilo osc: free-running frequency at code 255, osc_core extracted
 .include spice/tank_ind.spice
 .include spice/mixer.spice
 .include spice/bbamp.spice
-.include spice/slicer.spice
+.include spice/slicer_front.spice
 .include spice/ganilo.spice
 
 * ---- DUT and fixtures -----------------------------------------------------
@@ -17,7 +17,7 @@ xctl   iref thp thn clk vdd  bench_ctl
 xdac   vtune  dac_hold  code=255
 venv   env  0  0
 xsrc   rfp  rfn  env  rf_src  vs=0  fc=60g
-xr     rfp rfn vtune clk thp thn q qb iref vdd 0 ganilo_rx
+xr     rfp rfn vtune thp thn ssn ssp stn stp iref vdd 0 ganilo_fe
 bkick  xr.tn  xr.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
 
 * count window from 4 ns, as in tune
@@ -25,9 +25,10 @@ bkick  xr.tn  xr.tp  i = ikick*exp(-((time - 11p)/0.6p)**2)
 .csparam tstart = tcount
 .csparam tmaxf  = tmax
 .csparam rtol   = rtol
+.csparam ttol   = ttol
 
 .control
-option numdgt=10 reltol=$&rtol
+option numdgt=10 reltol=$&rtol trtol=$&ttol
 let nper  = 60
 let tstop = tstart + (nper + 3)/55e9
 

@@ -283,3 +283,24 @@ whole top through the project's configuration.
     19.756 against 19.750 dB); stab and dcop keep the whole receiver, as
     the latch's gates move the amplifier's bandwidth by 4%.
 
+41. **The drawn core runs 5.6 to 6.0 GHz below its schematic.** f_code255
+    with osc_core extracted is 59.80 GHz at tt, 59.13 ss_cold, 58.15
+    ss_hot, 61.10 ff_cold, against 65.68 to 63.78 on the schematic in the
+    same bench (`signoff run signoff/osc_core.toml`, osc). Cause: each
+    varactor gate node carries 2.3 to 2.6 fF to vss (the MIM's bottom
+    plate, the varactors' gate poly beyond Activ, the lines), which raises
+    the banks' least capacitance (-3.7 GHz at tt), and each tank node 2.7
+    fF to vss and 0.5 fF to the tail (-1.7 GHz); a floorplan with twice
+    the gate wiring gave 59.74 against 59.80 GHz, so shorter wires are not
+    the lever. Fix: not made; the band must be re-centred for the drawn
+    core (a smaller tank inductor with more tuning range, or varactor
+    banks with less gate-side capacitance). ganilo.toml keeps the core's
+    schematic until then.
+42. **Crossing corners (make crossings).** The start-up loop gain is 1.62
+    to 1.95 at ff_hot_wcs (fast MOS, 85 C, worst-case HBTs and passives),
+    the slicer's sigma 1.71 mV at ff_hot over 10 samples, and f_code0
+    60.56 GHz at ss_cold_bcs, where the fast passives and HBTs and the
+    slow cold MOS shifts add (doc/records/crossings.md). Cause: the
+    sign-off corners pair slow passives with slow MOS, so these
+    crossings are the first to add the shifts. Fix: not made; listed in
+    signoff/pending with the records.
