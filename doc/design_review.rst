@@ -57,8 +57,8 @@ The table below holds R1–R9.
        '1', slicer σ ≤ 1.6 mV
      - locked ``slicer`` row, 10 samples at every corner; own rows
        ``slicer_tau`` (248 µs at tt, sim) and ``slicer_sigma`` (1.52 mV at
-       tt, 1.26 at ss_cold, doc/records/slicer_offset.md). ``make
-       mismatch`` not run
+       tt, 1.26 at ss_cold, doc/records/slicer_offset.md); ``make
+       mismatch``: 1.40 mV over 200 samples at tt (doc/records/mismatch.md)
    * - R4
      - the gain benches divided by the IP's own LO leakage
      - medium
@@ -75,9 +75,9 @@ The table below holds R1–R9.
      - the locking-range budget contradicted itself
      - high
      - Δf_L ≥ 140 MHz at tt, ≥ 110 MHz at every corner
-     - ``range``, own row ``lock_range``: 50 MHz held above and below f0
-       at tt, ss_cold and ss_hot, 80 at ff_cold, 110 nowhere (bursts of the
-       CI run; design notes 36); open, attempts in design notes 32
+     - ``range``, own row ``lock_range``: 110 MHz held at no corner, 50 MHz
+       held as the lower bound (CI run); open, four attempts in design
+       notes 32 and 38
    * - R7
      - the DAC's switch tree was off at mid-scale at ss_cold
      - high
@@ -137,7 +137,8 @@ The table below holds the five cases.
      - deleting the top's wire loads at extraction deletes the joins
      - medium
      - the top's capacitors stand for the joins and stay
-     - ``spice/ganilo.spice`` keeps them in ``ganilo_rx``
+     - ``spice/ganilo.spice`` keeps them in ``ganilo_fe``, which every
+       bench carries
 
 4 Review of the first build
 ===========================
@@ -165,7 +166,8 @@ The table below holds R10–R15.
    * - R11
      - start-up loop gain below 2 at ss_hot
      - medium
-     - none yet: three attempts each broke another row (design notes 32)
+     - none yet: four attempts each broke another row or gave no gain
+       (design notes 32 and 38)
      - ``stab``, own row ``osc_loop_gain`` at codes 0, 128, 255: 2.30 at
        tt, 1.87 at ss_cold, 1.60 at ss_hot, 3.20 at ff_cold (CI run)
    * - R12
@@ -232,10 +234,14 @@ The table below holds R16–R20.
      - no allowance for the drawn core's tank wiring
      - high
      - typical f(255) ≥ 66.1 GHz
-     - 65.67 GHz at tt (sim): open until osc_core is drawn
+     - osc_core drawn (layout/osc_core.py, DRC 0, LVS match): the
+       ``osc`` bench with the core extracted gives 59.80 GHz at tt and
+       58.15 at ss_hot against 65.68 and 63.78 on the schematic, so the
+       drawn core costs 5.6 to 6.0 GHz, not the 1 GHz allowed (design
+       notes 41); open
    * - R20
      - the start-up fix shrinks the locking range
      - high
      - i_inj/I_tail ≥ 2.2% at every corner
      - 1.16% at tt, 1.02% at ss_hot (scratch block deck, design notes 32);
-       open
+       injection into the pair's bases gave less (design notes 38); open

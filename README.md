@@ -24,14 +24,15 @@ all-ones preamble.
 ## 1 State of the build
 
 Every block is hand-written SPICE on the kit, run at four corners by the
-project's sign-off. This build moved the sign-off onto lean benches, made
-the DAC a resistor string and the slicer a StrongARM, took every bench
-element off the IP's nodes, and drew the mixer. The locking range, the
-oscillator's start-up margin at the slow corners, the LO self-mixing offset
-against code and the CPU budget are still open; the sweep logic, the model,
-the drawn oscillator core and the datasheet come later. `signoff/pending`
-lists each with its reason, and `doc/design_review.rst` maps every review
-fault to its test.
+project's sign-off. The DAC is a resistor string and the slicer a
+StrongARM, no bench element touches the IP's nodes, and the mixer and the
+oscillator core are drawn, clean in DRC and matching in LVS. The locking
+range, the oscillator's start-up margin at the slow corners, the LO
+self-mixing offset against code, the drawn core's frequency (5.6 to
+6.0 GHz below its schematic) and the CPU budget are still open; the sweep
+logic, the model and the datasheet come later. `signoff/pending` lists
+each with its reason, and `doc/design_review.rst` maps every review fault
+to its test.
 
 ## 2 Use
 
@@ -139,6 +140,14 @@ adds 26.
 the ganilo configuration, against 30 minutes and 200 CPU-minutes (design
 review R13, open, in signoff/pending).
 
+The two planted faults are listed below. The sign-off applies each patch
+to a copy of the project and requires the named check to fail there.
+
+| fault | patch | slip | caught by |
+|---|---|---|---|
+| slicer pseudo-resistors | `tests/faults/slicer_pseudo_length.patch` | the slicer's two pseudo-resistors 4 µm long in place of 40 µm | `spec:slicer_tau` (stab bench) |
+| mixer row gap | `tests/faults/mixer_row_gap.patch` | the mixer's switch rows drawn 0.3 µm closer | `drc` (mixer configuration) |
+
 ## 5 Interface
 
 
@@ -156,22 +165,36 @@ The pins of the top, `ganilo`, are listed below.
 
 ## 6 Layout of the repository
 
-    spice/      one block a file and ganilo.spice (ganilo_rx and the top)
-    benches/    ngspice decks, stimulus.inc, post scripts, records.toml
-    layout/     klayout.db scripts of the drawn blocks (mixer.py)
-    signoff/    ganilo.toml, mixer.toml, the locked limits, pending
-    doc/        design_review.rst, design-notes.md, records/, mixer_layout.png
-    Makefile    the targets of section 2
-    .ci/run     CI
+The folders are listed below.
+
+    spice/        one block a file; slicer.spice joins slicer_front.spice
+                  and slicer_latch.spice; ganilo.spice wires ganilo_fe,
+                  ganilo_rx and the top
+    benches/      ngspice decks, stimulus.inc, post scripts, records.toml
+    layout/       klayout.db scripts of the drawn blocks (mixer.py,
+                  osc_core.py)
+    signoff/      ganilo.toml, mixer.toml, osc_core.toml, the locked
+                  limits, pending
+    tests/faults/ planted faults, each a patch that the sign-off applies
+                  to a copy
+    doc/          design_review.rst, design-notes.md, records/, layout
+                  pictures
+    Makefile      the targets of section 2
+    .ci/run       CI
 
 ## 7 What differs from the architecture
 
 - **bias** has no `ib_slc`: the slicer's preamplifiers and latch take no
   bias current from it.
-- **Benches that hold one code** carry `ganilo_rx`, every block but the
-  DAC, with vtune driven by the DAC's ideal level behind its output
-  resistance at mid code (4.3 kΩ, `dac` bench, `rout_mid_kohm` at tt); `tune`
-  and `chain` carry the whole top.
+- **Benches that hold one code** carry the receiver without the DAC, with
+  vtune driven by the DAC's ideal level behind its output resistance at mid
+  code (4.3 kΩ, `dac` bench, `rout_mid_kohm` at tt). Those that judge no
+  decision (lock, range, flat, conv, osc) carry `ganilo_fe`, whose slicer
+  keeps only its front half as the amplifier's load; slicer, data, stab and
+  dcop carry `ganilo_rx`. `tune` carries the DAC and `ganilo_fe`, and
+  `chain` the whole top (design notes, 40).
+- **tune** takes the DAC's 256 outputs from one DC sweep of a code level
+  that drives the code pins (design notes, 37).
 - **Bench sources have no corners** (tanh clock and envelopes, Gaussian
   kick): a corner a few attoseconds after a time point stopped the
   simulator on the oscillator pair (doc/records/stop.md).
@@ -179,9 +202,12 @@ The pins of the top, `ganilo`, are listed below.
 - **The slicer** has a static preamplifier ahead of each input pair
   (σ 1.52 mV at tt), and the DAC's fine steps rely on matching (design
   notes, 33 and 34).
-- **The mixer's layout** is judged in its own configuration; `ganilo.toml`
-  still simulates its schematic, since the extracted mixer lowers f0 by
-  about 1 GHz (signoff/pending).
+- **The drawn blocks** are judged in their own configurations;
+  `ganilo.toml` still simulates their schematics, since the extracted mixer
+  lowers f0 by about 1 GHz and the extracted core by 5.6 to 6.0 GHz
+  (design notes, 41; signoff/pending).
+- **The oscillator pair** is mirrored about the axis, not common-centroid:
+  with one Nx = 1 device a side no centroid can be shared.
 
 ## 8 References
 

@@ -304,3 +304,14 @@ whole top through the project's configuration.
     sign-off corners pair slow passives with slow MOS, so these
     crossings are the first to add the shifts. Fix: not made; listed in
     signoff/pending with the records.
+43. **An input match reached the locking range but lost the gain (fifth
+    attempt).** Lumped Q = 10 inductors in inj_gm, 250 pH across the pins
+    and 150 pH in series to each input MIM, with the neutralisation cut to
+    5 fF, raised i_inj 1.65 to 2.06 times over 57 to 64 GHz (AC, tt):
+    range_mhz 110 at tt and ss_hot, but gain 16.89 dB at ss_hot and 19.01
+    at tt (`signoff sim ... range` and `lock`, scratch branch). Cause:
+    behind the match the base is a high impedance, so the collector's
+    feedback through the pair adds 0.34 mS of tank loss at tt and 0.57 at
+    ss_hot; the swing falls to 0.90 V pp at ss_hot and the mixer gets less
+    LO. Fix: not kept; the match needs collector-to-base isolation (a
+    cascode) or more start-up margin at ss_hot.
