@@ -25,7 +25,7 @@ YRB   = 4.6                      # base resistors, lower body end
 XM    = 5.2                      # MIM columns, inner edge
 YCX   = -2.9                     # cross-coupling MIMs, lower edge
 YBAND = {3: -4.35, 2: -12.45, 1: -20.55}         # varactor MIMs, upper edges
-XTR   = 4.9                      # g trunks, Metal4, under the MIMs' inner rims
+XTR   = 4.9                      # g trunks, Metal1, under the MIMs' inner rims
 XRG   = 6.3                      # gate resistors, inner body end
 XBUS  = {"ib": 11.6, "t2": 12.15, "t1": 12.7}    # tap buses, Metal2
 YBUS  = {"t1": -28.8, "t2": -29.4, "ib": -30.0}  # their runs to the string, Metal3
@@ -128,12 +128,14 @@ def mos_fingers(x0, ng):
 
 
 def gate_bar(x0, ng, y0, fw, up=True):
-    """Poly bar joining the fingers beyond the Activ (above when up), with
-    contacts and a Metal1 bar; returns the bar's y."""
+    """A contact head on each finger beyond the Activ (above when up), joined
+    on Metal1; returns the Metal1 bar's y. Heads instead of a poly bar take
+    0.1 fF less to the substrate a half varactor."""
     _, gates = mos_fingers(x0, ng)
     yb = y0 + fw + 0.33 if up else y0 - 0.33
-    box("poly", gates[0] - 0.15, yb - 0.15, gates[-1] + 0.15, yb + 0.15)
-    for xg in gates[::2] + ([gates[-1]] if ng % 2 == 0 else []):
+    for xg in gates:
+        box("poly", xg - 0.15, yb - 0.15 if up else yb + 0.15, xg + 0.15, yb + 0.15 if up else yb - 0.15)
+        box("poly", xg - 0.15, y0 + fw if up else y0, xg + 0.15, yb)
         box("cont", xg - 0.08, yb - 0.08, xg + 0.08, yb + 0.08)
     box("m1", gates[0] - 0.15, yb - 0.13, gates[-1] + 0.15, yb + 0.13)
     return yb
@@ -234,19 +236,17 @@ def quad(k):
         yg = gate_bar(x0, n, y0, fw, up=row > 0)
         _, gates = mos_fingers(x0, n)
         if side < 0:
-            box("m1", -XTR - 0.20, yg - 0.13, gates[0], yg + 0.13)
+            box("m1", -XTR - 0.10, yg - 0.13, gates[0], yg + 0.13)
         else:
-            box("m1", gates[-1], yg - 0.13, XTR + 0.20, yg + 0.13)
-        via(side * XTR, yg, "m1", "m4", 0.40, 0.26)
+            box("m1", gates[-1], yg - 0.13, XTR + 0.10, yg + 0.13)
         if row > 0:
             yt = yg
         else:
             yb = yg
-    # g trunks under the bottom plates' rims
+    # g trunks on Metal1, one via stack up into the bottom plate's rim
     for s in (-1, 1):
-        vbar("m4", s * XTR, yb - 0.20, yt + 0.20)
-        box("v4", s * XTR - 0.095, yc + 1.0 - 0.095, s * XTR + 0.095, yc + 1.0 + 0.095)
-        box("m5", s * XTR - 0.15, yc + 0.8, s * XTR + 0.15, yc + 1.2)
+        vbar("m1", s * XTR, yb - 0.13, yt + 0.13, 0.20)
+        via(s * XTR, yc + 1.0, "m1", "m5", 0.26, 0.40)
     # substrate taps beside the pair
     for s in (-1, 1):
         tap(s * 4.2, yc)
@@ -264,8 +264,8 @@ def gate_resistors(k, yc):
         else:
             put(cell, XRG, yr + 0.5, rot=3)      # body x XRG .. XRG + l
         xg = s * (XRG - 0.28)
-        via(xg, yc, "m1", "m4", 0.26, 0.46)
-        hbar("m4", min(xg, s * XTR), max(xg, s * XTR), yc)
+        box("m1", xg - 0.13, yc - 0.23, xg + 0.13, yc + 0.23)
+        hbar("m1", min(xg, s * XTR), max(xg, s * XTR), yc)
         xt = s * (XRG + RG_L + 0.28)
         box("m1", min(xt, s * XBUS[bus]) - 0.13, yc - 0.23, max(xt, s * XBUS[bus]) + 0.13, yc + 0.23)
         box("v1", s * XBUS[bus] - 0.095, yc - 0.095, s * XBUS[bus] + 0.095, yc + 0.095)
