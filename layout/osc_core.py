@@ -114,6 +114,31 @@ def tap(x, y):
     place("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y - 0.39)
 
 
+def put_varactor(cell, x, y, fw):
+    """An nmos PCell copied flat, its source/drain Metal1 cut to a 0.6 um
+    piece around the middle contact. Full-width strips beside the fingers
+    coupled 0.3 fF more of each gate to vtune."""
+    y1, y2 = y + fw / 2 - 0.30, y + fw / 2 + 0.30
+    band = pya.Box(um(x - 1.0), um(y1), um(x + 100.0), um(y2))
+    t = pya.Trans(um(x), um(y))
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for sh in cell.shapes(li).each():
+            if info.layer == 8 and info.datatype in (0, 2):
+                b = sh.bbox().transformed(t) & band
+                if not b.empty():
+                    top.shapes(li).insert(b)
+            elif info.layer == 6 and info.datatype == 0:
+                b = sh.bbox().transformed(t)
+                if b.top > um(y1) and b.bottom < um(y2):
+                    top.shapes(li).insert(b)
+            elif sh.is_text():
+                top.shapes(li).insert(sh.text.transformed(t))
+            else:
+                top.shapes(li).insert(sh.polygon.transformed(t))
+    ly.delete_cell(cell.cell_index())
+
+
 def activ_height(cell):
     """Drawn finger width of an nmos PCell (the kit rounds w/ng)."""
     return cell.bbox_per_layer(L["activ"]).height() * ly.dbu
@@ -223,7 +248,7 @@ def quad(k):
         wd = 0.30 + 0.68 * n
         x0 = -0.45 - wd if side < 0 else 0.45
         y0 = yc + 0.3 if row > 0 else yc - 0.3 - fw
-        put(cell, x0, y0)
+        put_varactor(cell, x0, y0, fw)
         strips, _ = mos_fingers(x0, n)
         for xs in strips:
             v1_on_strip(xs, y0 + fw / 2)
