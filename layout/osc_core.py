@@ -152,20 +152,6 @@ def mos_fingers(x0, ng):
     return strips, gates
 
 
-def gate_bar(x0, ng, y0, fw, up=True):
-    """A contact head on each finger beyond the Activ (above when up), joined
-    on Metal1; returns the Metal1 bar's y. Heads instead of a poly bar take
-    0.1 fF less to the substrate a half varactor."""
-    _, gates = mos_fingers(x0, ng)
-    yb = y0 + fw + 0.33 if up else y0 - 0.33
-    for xg in gates:
-        box("poly", xg - 0.15, yb - 0.15 if up else yb + 0.15, xg + 0.15, yb + 0.15 if up else yb - 0.15)
-        box("poly", xg - 0.15, y0 + fw if up else y0, xg + 0.15, yb)
-        box("cont", xg - 0.08, yb - 0.08, xg + 0.08, yb + 0.08)
-    box("m1", gates[0] - 0.15, yb - 0.13, gates[-1] + 0.15, yb + 0.13)
-    return yb
-
-
 # ---- cross-coupled pair ----------------------------------------------------
 # One npn13G2 a side cannot be common-centroid: the two kit cells are mirrored
 # about the axis, bases inward, and share their substrate ring.
@@ -236,46 +222,48 @@ def tank_columns():
 
 # ---- varactor pairs ---------------------------------------------------------
 # Each varactor is two parallel PCells of half its fingers, one above the
-# other on its own side (LVS merges them). Gate lines that crossed the axis
+# other on its own side (LVS merges them), their fingers joined across the
+# gap between them. Gate lines that crossed the axis
 # coupled p to n by 0.45 fF a bank, which cost 0.6 GHz at code 255.
 def quad(k):
     w, ng = MV[k]
     na, nb = ng - ng // 2, ng // 2
     yc = YBAND[k] - CV / 2
-    for n, side, row in ((na, -1, 1), (nb, -1, -1), (na, 1, 1), (nb, 1, -1)):
-        cell = pcell("nmos", {"w": f"{w / ng * n:.4f}u", "l": L_MOS, "ng": str(n)})
-        fw = activ_height(cell)
-        wd = 0.30 + 0.68 * n
-        x0 = -0.45 - wd if side < 0 else 0.45
-        y0 = yc + 0.3 if row > 0 else yc - 0.3 - fw
-        put_varactor(cell, x0, y0, fw)
-        strips, _ = mos_fingers(x0, n)
-        for xs in strips:
-            v1_on_strip(xs, y0 + fw / 2)
-        hbar("m2", x0, x0 + wd, y0 + fw / 2, 0.20)
-        if side > 0:
-            hbar("m2", 0.0, x0, y0 + fw / 2, 0.20)
-        else:
-            hbar("m2", x0 + wd, 0.0, y0 + fw / 2, 0.20)
-        # gate bar out to the trunk on Metal1
-        yg = gate_bar(x0, n, y0, fw, up=row > 0)
-        _, gates = mos_fingers(x0, n)
+    for side in (-1, 1):
+        fingers = set()
+        for n, row in ((na, 1), (nb, -1)):
+            cell = pcell("nmos", {"w": f"{w / ng * n:.4f}u", "l": L_MOS, "ng": str(n)})
+            fw = activ_height(cell)
+            wd = 0.30 + 0.68 * n
+            x0 = -0.45 - wd if side < 0 else 0.45
+            y0 = yc + 0.3 if row > 0 else yc - 0.3 - fw
+            put_varactor(cell, x0, y0, fw)
+            strips, gates = mos_fingers(x0, n)
+            for xs in strips:
+                v1_on_strip(xs, y0 + fw / 2)
+            hbar("m2", x0, x0 + wd, y0 + fw / 2, 0.20)
+            if side > 0:
+                hbar("m2", 0.0, x0, y0 + fw / 2, 0.20)
+            else:
+                hbar("m2", x0 + wd, 0.0, y0 + fw / 2, 0.20)
+            # fingers run on to the middle line
+            ya = y0 if row > 0 else y0 + fw
+            for xg in gates:
+                box("poly", xg - 0.15, min(ya, yc - 0.15), xg + 0.15, max(ya, yc + 0.15))
+                fingers.add(round(xg, 3))
+        # one contact row and one Metal1 line for both halves, out to the
+        # plate's via stack and the gate resistor
+        xs = sorted(fingers)
+        for xg in xs:
+            box("cont", xg - 0.08, yc - 0.08, xg + 0.08, yc + 0.08)
         if side < 0:
-            box("m1", -XTR - 0.10, yg - 0.13, gates[0], yg + 0.13)
+            box("m1", -XTR - 0.13, yc - 0.13, xs[-1] + 0.15, yc + 0.13)
         else:
-            box("m1", gates[-1], yg - 0.13, XTR + 0.10, yg + 0.13)
-        if row > 0:
-            yt = yg
-        else:
-            yb = yg
-    # g trunks on Metal1, one via stack up into the bottom plate's rim
-    for s in (-1, 1):
-        vbar("m1", s * XTR, yb - 0.13, yt + 0.13, 0.20)
-        via(s * XTR, yc + 1.0, "m1", "m5", 0.26, 0.40)
-    # substrate taps beside the pair
-    for s in (-1, 1):
-        tap(s * 4.2, yc)
-    return yc, yb
+            box("m1", xs[0] - 0.15, yc - 0.13, XTR + 0.13, yc + 0.13)
+        via(side * XTR, yc, "m1", "m5", 0.26, 0.40)
+        # substrate tap beside the pair
+        tap(side * 4.2, yc + 1.2)
+    return yc
 
 
 # ---- gate resistors, under the MIMs ----------------------------------------
@@ -299,11 +287,8 @@ def gate_resistors(k, yc):
 
 
 def varactors():
-    ends = {}
     for k in (3, 2, 1):
-        yc, ylow = quad(k)
-        gate_resistors(k, yc)
-        ends[k] = ylow
+        gate_resistors(k, quad(k))
     # vtune spine on the axis, out to the right on Metal3
     vbar("m2", 0.0, YVT - 0.15, YBAND[3] - CV / 2 + 1.0)
     via(0.0, YVT, "m2", "m3")
