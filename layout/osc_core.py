@@ -25,7 +25,7 @@ YRB   = 4.6                      # base resistors, lower body end
 XM    = 5.2                      # MIM columns, inner edge
 YCX   = -2.9                     # cross-coupling MIMs, lower edge
 YBAND = {3: -4.35, 2: -12.45, 1: -20.55}         # varactor MIMs, upper edges
-XTR   = 4.9                      # g trunks, Metal1, under the MIMs' inner rims
+XTR   = 4.9                      # gate via stacks, under the MIMs' inner rims
 XRG   = 6.3                      # gate resistors, inner body end
 XBUS  = {"ib": 11.6, "t2": 12.15, "t1": 12.7}    # tap buses, Metal2
 YBUS  = {"t1": -28.8, "t2": -29.4, "ib": -30.0}  # their runs to the string, Metal3
@@ -220,12 +220,11 @@ def tank_columns():
     label("tm1t", "tn", XM + CV / 2, YBAND[3] - CV / 2)
 
 
-# ---- varactor pairs ---------------------------------------------------------
+# ---- varactor pairs --------------------------------------------------------
 # Each varactor is two parallel PCells of half its fingers, one above the
-# other on its own side (LVS merges them), their fingers joined across the
-# gap between them. Gate lines that crossed the axis
-# coupled p to n by 0.45 fF a bank, which cost 0.6 GHz at code 255.
-def quad(k):
+# other on its own side of the axis (LVS merges them), their fingers joined
+# across the gap. Gate lines across the axis coupled p to n by 0.45 fF a bank.
+def varactor_pair(k):
     w, ng = MV[k]
     na, nb = ng - ng // 2, ng // 2
     yc = YBAND[k] - CV / 2
@@ -251,8 +250,7 @@ def quad(k):
             for xg in gates:
                 box("poly", xg - 0.15, min(ya, yc - 0.15), xg + 0.15, max(ya, yc + 0.15))
                 fingers.add(round(xg, 3))
-        # one contact row and one Metal1 line for both halves, out to the
-        # plate's via stack and the gate resistor
+        # shared contact row and gate line
         xs = sorted(fingers)
         for xg in xs:
             box("cont", xg - 0.08, yc - 0.08, xg + 0.08, yc + 0.08)
@@ -261,7 +259,7 @@ def quad(k):
         else:
             box("m1", xs[0] - 0.15, yc - 0.13, XTR + 0.13, yc + 0.13)
         via(side * XTR, yc, "m1", "m5", 0.26, 0.40)
-        # substrate tap beside the pair
+        # substrate tap
         tap(side * 4.2, yc + 1.2)
     return yc
 
@@ -288,7 +286,7 @@ def gate_resistors(k, yc):
 
 def varactors():
     for k in (3, 2, 1):
-        gate_resistors(k, quad(k))
+        gate_resistors(k, varactor_pair(k))
     # vtune spine on the axis, out to the right on Metal3
     vbar("m2", 0.0, YVT - 0.15, YBAND[3] - CV / 2 + 1.0)
     via(0.0, YVT, "m2", "m3")
