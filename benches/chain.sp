@@ -6,6 +6,7 @@ ganilo chain: the whole circuit locks and demodulates a short OOK burst
 .include spice/ganilo.spice
 
 .param vsig  = 0
+.param tck0  = 0
 .param fcar  = 60g
 .param gpic  = 0
 .param gnic  = 0
@@ -27,7 +28,7 @@ ganilo chain: the whole circuit locks and demodulates a short OOK burst
 
 * ---- DUT and fixtures -----------------------------------------------------
 vdd    vdd  0  {vdd}
-xctl   iref thp thn clk vdd  bench_ctl
+xctl   iref thp thn clk vdd  bench_ctl  tck0={tck0}
 xcode  d7 d6 d5 d4 d3 d2 d1 d0  code_pins  code=128
 * preamble, then the bits 1011001011010011
 benv   env  0  v = edge(tstart) - edge(tdata+1*tbit) + edge(tdata+2*tbit)
@@ -58,6 +59,7 @@ destroy all
 
 * ---- f0 and the settled RF-off state -------------------------------------
 alterparam vsig = 0
+alterparam tck0 = 1
 alterparam gpic = $&gpop
 alterparam gnic = $&gnop
 reset
@@ -100,6 +102,7 @@ let gpi = 2*gpop - gpst
 let gni = 2*gnop - gnst
 alterparam fcar = $&fc
 alterparam vsig = $&vs_m50
+alterparam tck0 = 0
 alterparam gpic = $&gpi
 alterparam gnic = $&gni
 reset

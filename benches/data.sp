@@ -6,6 +6,7 @@ ganilo data: a 1 Gb/s OOK pattern at -50 dBm (stretch row rate1g)
 .include spice/ganilo.spice
 
 .param vsig  = 0
+.param tck0  = 0
 .param fcar  = 60g
 .param gpic  = 0
 .param gnic  = 0
@@ -27,7 +28,7 @@ ganilo data: a 1 Gb/s OOK pattern at -50 dBm (stretch row rate1g)
 
 * ---- DUT and fixtures -----------------------------------------------------
 vdd    vdd  0  {vdd}
-xctl   iref thp thn clk vdd  bench_ctl
+xctl   iref thp thn clk vdd  bench_ctl  tck0={tck0}
 xdac   vtune  dac_hold  code=128
 * preamble, then the 64 bits 1010001000011000100001000011001000100001111111000011111001010111
 benv   env  0  v = edge(tstart) - edge(tdata+1*tbit) + edge(tdata+2*tbit)
@@ -66,6 +67,7 @@ destroy all
 
 * ---- f0 and the settled RF-off state -------------------------------------
 alterparam vsig = 0
+alterparam tck0 = 1
 alterparam gpic = $&gpop
 alterparam gnic = $&gnop
 reset
@@ -108,6 +110,7 @@ let gpi = 2*gpop - gpst
 let gni = 2*gnop - gnst
 alterparam fcar = $&fc
 alterparam vsig = $&vs_m50
+alterparam tck0 = 0
 alterparam gpic = $&gpi
 alterparam gnic = $&gni
 reset

@@ -6,6 +6,7 @@ ganilo slicer: slicer decisions on the -50 dBm preamble and zeros
 .include spice/ganilo.spice
 
 .param vsig = 0
+.param tck0 = 0
 .param fcar = 60g
 .param gpic = 0
 .param gnic = 0
@@ -26,7 +27,7 @@ ganilo slicer: slicer decisions on the -50 dBm preamble and zeros
 
 * ---- DUT and fixtures -----------------------------------------------------
 vdd    vdd  0  {vdd}
-xctl   iref thp thn clk vdd  bench_ctl
+xctl   iref thp thn clk vdd  bench_ctl  tck0={tck0}
 xdac   vtune  dac_hold  code=128
 benv   env  0  v = edge(tstart) - edge(tstart + tone)
 xsrc   rfp  rfn  env  rf_src  vs={vsig}  fc={fcar}
@@ -50,6 +51,7 @@ destroy all
 
 * ---- f0 and the settled RF-off state --------------------------------------
 alterparam vsig = 0
+alterparam tck0 = 1
 alterparam gpic = $&gpop
 alterparam gnic = $&gnop
 reset
@@ -90,8 +92,10 @@ let fc   = f0 + 25e6
 let tend = tstart + tone + tzero
 let gpi  = 2*gpop - gpst
 let gni  = 2*gnop - gnst
+let tck = floor((tstart + tjudge - 2n)*1e9)*1e-9
 alterparam fcar = $&fc
 alterparam vsig = $&vs_m50
+alterparam tck0 = $&tck
 alterparam gpic = $&gpi
 alterparam gnic = $&gni
 reset

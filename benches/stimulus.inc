@@ -67,13 +67,15 @@ cbn  an  rfn  10p
 
 * ---- reference, threshold and clock ---------------------------------------
 * iref is fed from vdd, so it counts in the supply power
-.subckt bench_ctl iref thp thn clk vdd
+* The clock starts tclk/8 after tck0, while it is low. A run that reads no
+* decision before some time holds it until then, as the latch's switching
+* costs every time point and acts on nothing upstream.
+.subckt bench_ctl iref thp thn clk vdd params: tck0=0
 iref  vdd   iref  {iref_a}
 vthp  thp   0     {vthp}
 vthn  thn   0     {vthn}
-* held low at the operating point by the start factor
 bclk  ck0   0     v = vdd*0.5*(1 + tanh(22*sin(6.283185307179586*(time - tclk/2)/tclk)))
-+                     *0.5*(1 + tanh((time - tclk/8)/tedge))
++                     *0.5*(1 + tanh((time - tck0 - tclk/8)/tedge))
 rclk  ck0   clk   {rdrv}
 .ends bench_ctl
 
