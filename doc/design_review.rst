@@ -235,10 +235,10 @@ The table below holds R16–R20.
      - high
      - typical f(255) ≥ 66.1 GHz
      - osc_core drawn (layout/osc_core.py, DRC 0, LVS match): the
-       ``osc`` bench with the core extracted gives 59.80 GHz at tt and
-       58.15 at ss_hot against 65.68 and 63.78 on the schematic, so the
-       drawn core costs 5.6 to 6.0 GHz, not the 1 GHz allowed (design
-       notes 41); open
+       ``osc`` bench with the core extracted gives 61.26 GHz at tt and
+       59.57 at ss_hot against 65.68 and 63.78 on the schematic, so the
+       drawn core costs 4.2 to 4.6 GHz, not the 1 GHz allowed; no tank
+       inductor alone re-centres the band (design notes 41 and 44); open
    * - R20
      - the start-up fix shrinks the locking range
      - high

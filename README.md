@@ -28,8 +28,8 @@ project's sign-off. The DAC is a resistor string and the slicer a
 StrongARM, no bench element touches the IP's nodes, and the mixer and the
 oscillator core are drawn, clean in DRC and matching in LVS. The locking
 range, the oscillator's start-up margin at the slow corners, the LO
-self-mixing offset against code, the drawn core's frequency (5.6 to
-6.0 GHz below its schematic) and the CPU budget are still open; the sweep
+self-mixing offset against code, the drawn core's frequency (4.2 to
+4.6 GHz below its schematic) and the CPU budget are still open; the sweep
 logic, the model and the datasheet come later. `signoff/pending` lists
 each with its reason, and `doc/design_review.rst` maps every review fault
 to its test.
@@ -204,8 +204,8 @@ The folders are listed below.
   notes, 33 and 34).
 - **The drawn blocks** are judged in their own configurations;
   `ganilo.toml` still simulates their schematics, since the extracted mixer
-  lowers f0 by about 1 GHz and the extracted core by 5.6 to 6.0 GHz
-  (design notes, 41; signoff/pending).
+  lowers f0 by about 1 GHz and the extracted core by 4.2 to 4.6 GHz
+  (design notes, 41 and 44; signoff/pending).
 - **The oscillator pair** is mirrored about the axis, not common-centroid:
   with one Nx = 1 device a side no centroid can be shared.
 

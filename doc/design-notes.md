@@ -295,7 +295,7 @@ whole top through the project's configuration.
     the lever. Fix: not made; the band must be re-centred for the drawn
     core (a smaller tank inductor with more tuning range, or varactor
     banks with less gate-side capacitance). ganilo.toml keeps the core's
-    schematic until then.
+    schematic until then. Note 44 recovers 1.45 GHz of it.
 42. **Crossing corners (make crossings).** The start-up loop gain is 1.62
     to 1.95 at ff_hot_wcs (fast MOS, 85 C, worst-case HBTs and passives),
     the slicer's sigma 1.71 mV at ff_hot over 10 samples, and f_code0
@@ -315,3 +315,19 @@ whole top through the project's configuration.
     ss_hot; the swing falls to 0.90 V pp at ss_hot and the mixer gets less
     LO. Fix: not kept; the match needs collector-to-base isolation (a
     cascode) or more start-up margin at ss_hot.
+44. **The drawn core's gate nodes (continues note 41).** Each varactor
+    gate node carried 2.3 to 2.6 fF to vss and the p and n gates of a bank
+    0.45 fF to each other (extraction of the first drawing). Cause: gate
+    lines crossed the axis, a Metal4 trunk and a poly bar fed each bank,
+    and the varactors' source/drain Metal1 ran past the gates. Fix: each
+    varactor's halves on its own side sharing one contact row, contact
+    heads on the fingers, source/drain Metal1 cut to 0.6 um (0.45 um broke
+    M1.d): gate to vss 1.6 to 1.85 fF, f_code255 extracted 61.26 GHz at
+    tt, 60.60 ss_cold, 59.57 ss_hot, 62.59 ff_cold (`signoff run
+    signoff/osc_core.toml`), 4.2 to 4.6 GHz below the schematic. Turning
+    the MIMs (bottom plate on the tank) would lose 0.13 GHz, since a fF on
+    the tank costs 0.34 GHz against 0.20 on a gate pair. No tank inductor
+    alone re-centres the band: at 72 pH a half code 255 reaches 63.04 GHz
+    at ss_hot but code 0 59.69 at ff_cold (scratch osc deck at code 0);
+    the banks need about 1.2% more tuning range first.
+
