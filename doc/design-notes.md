@@ -331,3 +331,23 @@ whole top through the project's configuration.
     at ss_hot but code 0 59.69 at ff_cold (scratch osc deck at code 0);
     the banks need about 1.2% more tuning range first.
 
+45. **A zero read 1 after the burst in one slicer sample.** 1 wrong
+    decision in 40 samples, ss_hot sample 6 (CI run of bfbb12d): the zero
+    2.5 ns after the burst's end read 1 while the coupled input had fallen
+    to -1 mV against the 12 mV threshold, and the zero 1 ns later read 0
+    (a scratch rerun of that sample's deck, with the baseband saved). The
+    '1' in that sample was only 30 mV at the coupled input, against 60 to
+    80 mV typical. Cause: the preamplifier's output pole (209 to 281 MHz,
+    note 31) holds the last '1' about a nanosecond after the input has
+    fallen, and the small locked '1' of this sample leaves no margin. The
+    sample exists since the slicer was split into two cells (note 40),
+    which changed the order of the mismatch draws; the samples before
+    the split all passed. Fix: not made; in signoff/pending.
+46. **The slicer's sigma over 30 samples read 1.75 mV.** slicer_sigma at tt
+    (CI run of bfbb12d), against 1.52 mV before the split; over 200
+    samples 1.40 mV before the split and 1.48 mV after it (make mismatch,
+    doc/records/mismatch.md). Cause: the split
+    changed the mismatch draws; with sigma near 1.45 mV a 30-sample
+    estimate spreads by about 0.19 mV, so the 1.6 mV budget has no margin
+    against it. Fix: not made; a larger preamplifier pair would cut the
+    offset but load the baseband amplifier more; in signoff/pending.

@@ -29,3 +29,19 @@ than 0.05 mV.
 The run took 28.1 CPU-minutes (user and system time of the make), 14.2
 minutes of wall time with two ngspice at a time, about 0.14 CPU-minutes a
 sample.
+
+
+## After the slicer's split
+
+The slicer became two cells (design notes, 40), which changed the order in
+which the samples draw their devices, so each seed now gives another
+sample. The same search, `signoff sim signoff/ganilo.toml slicer_offset
+--corner tt --samples 200 -j 2` on commit f8246d0, gives the table below.
+
+| corner | samples | sigma | mean | least | greatest |
+|---|---|---|---|---|---|
+| tt | 200 | 1.48 mV | -0.03 mV | -4.39 mV (sample 5) | +4.02 mV (sample 153) |
+
+The budget of 1.6 mV is met over 200 samples. The first 30 samples, those
+of the CI row, give 1.75 mV (design notes, 46). No sample lies beyond
+4.8 mV.
