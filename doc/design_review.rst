@@ -76,8 +76,9 @@ The table below holds R1–R9.
      - high
      - Δf_L ≥ 140 MHz at tt, ≥ 110 MHz at every corner
      - ``range``, own row ``lock_range``: 110 MHz held at no corner, 50 MHz
-       held as the lower bound (CI run); open, four attempts in design
-       notes 32 and 38
+       held as the lower bound (CI run); open, six attempts in design
+       notes 32, 38, 43 and 47 (the last two reached 110 MHz but lost the
+       gain or multiplied the no-carrier offset)
    * - R7
      - the DAC's switch tree was off at mid-scale at ss_cold
      - high
@@ -166,8 +167,8 @@ The table below holds R10–R15.
    * - R11
      - start-up loop gain below 2 at ss_hot
      - medium
-     - none yet: four attempts each broke another row or gave no gain
-       (design notes 32 and 38)
+     - none yet: the attempts on the locking range each broke another row
+       or gave no gain (design notes 32, 38, 43 and 47)
      - ``stab``, own row ``osc_loop_gain`` at codes 0, 128, 255: 2.30 at
        tt, 1.87 at ss_cold, 1.60 at ss_hot, 3.20 at ff_cold (CI run)
    * - R12
@@ -244,4 +245,6 @@ The table below holds R16–R20.
      - high
      - i_inj/I_tail ≥ 2.2% at every corner
      - 1.16% at tt, 1.02% at ss_hot (scratch block deck, design notes 32);
-       injection into the pair's bases gave less (design notes 38); open
+       injection into the pair's bases gave less (design notes 38); an
+       input match raised i_inj 1.5 to 2 times but cost gain or offset
+       (design notes 43 and 47); open
