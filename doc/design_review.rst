@@ -15,9 +15,9 @@ specification fails or cannot be shown, *medium* where an own row or a
 budget of the plan fails, *low* where only a record or a document is
 missing.
 
-"CI run" is ``.ci/run`` on a clean clone of commit a7810dd (2026-12-22,
-``signoff run signoff/ganilo.toml``, four corners); README section 3 gives
-its figures. "sim" names a ``signoff sim`` run of one bench at one corner on
+"CI run" is ``.ci/run`` on a clean clone of commit 74ab8cd (2026-12-23,
+``signoff run`` on every configuration, four corners); README section 3
+gives its figures. "sim" names a ``signoff sim`` run of one bench at one corner on
 the same sources.
 
 2 Review of the plan
@@ -49,7 +49,7 @@ The table below holds R1–R9.
      - medium
      - feedback through a second input pair; the mixer sees gates only
      - ``stab``, own row ``bbamp_bw`` ≥ 300 MHz beside both phase margins:
-       388 MHz, 104° and 110° at tt (sim)
+       368 MHz, 104° and 110° at tt, 345 MHz at ss_hot (CI run)
    * - R3
      - no DC-coupled chain meets the slicer row
      - high
@@ -176,16 +176,20 @@ The table below holds R10–R15.
      - high
      - a StrongARM with a second input pair, a preamplifier ahead of each
        pair (design notes 34)
-     - own row ``slicer_sigma``: 1.52 mV at tt, 1.26 mV at ss_cold over 30
-       samples; locked ``slicer`` row (CI run)
+     - own row ``slicer_sigma``: 1.75 mV at tt and 1.38 mV at ss_cold over
+       30 samples, 1.48 mV over 200 at tt (doc/records/mismatch.md; design
+       notes 46); locked ``slicer`` row: one wrong decision in 40 samples,
+       at ss_hot (CI run; design notes 45); both open
    * - R13
      - the sign-off took 680 CPU-minutes
      - high
      - the receiver level without the DAC, one 0.5 ps step, fewer and
        shorter runs (design notes 27)
-     - CI's CPU time (README section 4): 260 CPU-minutes and 43 minutes
-       of wall time for the ganilo configuration, 26 more for the mixer's,
-       against 200 and 30 (CI run); open
+     - CI's CPU time (README section 4): 207 CPU-minutes and 29 minutes
+       of wall time for the three configurations, against 200 and 30 (CI
+       run); the CPU budget open. The front end without the slicer's latch,
+       the clock held where no decision is read, and the range search
+       that stops once 110 MHz has failed (design notes 39 and 40)
    * - R14
      - bench elements acted on IP nodes
      - medium
@@ -198,8 +202,8 @@ The table below holds R10–R15.
      - every deck checks that each analysis completed and each measure
        succeeded, else prints ``ERROR`` and quits; the stops came from
        source corners, now smooth (design notes 30)
-     - doc/records/stop.md; CI run: every row with a figure at every corner
-       unless listed in signoff/pending
+     - doc/records/stop.md; CI run: every row that has a bench gave a figure
+       at every corner
 
 5 Review of revision 2
 ======================

@@ -59,26 +59,25 @@ time, each bench's CPU-minutes and `signoff/pending`.
 ## 3 Results
 
 The table gives every row at every corner from the last whole run, `.ci/run`
-on a clean clone of commit a7810dd (2026-12-22; `signoff run
-signoff/ganilo.toml`, four corners, the slicer row with 10 mismatch samples
+on a clean clone of commit 74ab8cd (2026-12-23, empty HOME; `signoff run` on
+every configuration, four corners, the slicer row with 10 mismatch samples
 at each). For a row with a minimum the least value at each corner is given,
-with a maximum the greatest. "none" means that the run gave no figure,
-"pending" that the row stands in `signoff/pending` with its reason. The
-mixer's configuration was run on its own
-(`make layout && signoff run signoff/mixer.toml`, clean clone of the commit after it):
-SIGNOFF PASS, DRC 0 errors, LVS match, gain 19.54 dB at worst (ff_cold).
+with a maximum the greatest. "pending" means that the row stands in
+`signoff/pending` with its reason. That run ended SIGNOFF OPEN for ganilo and
+osc_core and SIGNOFF PASS for the mixer. Every row below holds on the
+schematic; the extracted blocks' rows follow the table.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
-| f_code0 | ≤ 59 | GHz | 57.75 | 57.08 | none | 58.70 | pending (no figure at ss_hot) |
-| f_code255 | ≥ 63 | GHz | 65.66 | 64.89 | none | 67.16 | pending (no figure at ss_hot) |
-| span16 | ≤ 800 | MHz | 579 | 579 | none | 620 | pending (no figure at ss_hot) |
-| lock25 | ≤ 20 | ns | 4.41 | 4.44 | 3.58 | 3.78 | met |
-| lock40 | ≤ 40 | ns | 4.95 | 5.06 | 4.28 | 4.07 | met |
-| gain | ≥ 18 | dB | 19.75 | 20.57 | 19.81 | 19.73 | met |
-| flat50 | ±1 | dB | −0.13 | −0.26 | −0.15 | −0.09 | met |
-| flat30 | ±1 | dB | −0.06 | 0.00 | −0.18 | 0.18 | met |
-| slicer | ≤ 0 | decisions | 0 | 0 | 0 | 0 | met, 40 samples |
+| f_code0 | ≤ 59 | GHz | 57.75 | 57.08 | 56.44 | 58.70 | met |
+| f_code255 | ≥ 63 | GHz | 65.66 | 64.89 | 63.72 | 67.16 | met |
+| span16 | ≤ 800 | MHz | 579 | 579 | 538 | 620 | met |
+| lock25 | ≤ 20 | ns | 4.42 | 4.50 | 3.58 | 3.77 | met |
+| lock40 | ≤ 40 | ns | 4.94 | 5.09 | 4.27 | 4.05 | met |
+| gain | ≥ 18 | dB | 19.76 | 20.59 | 19.81 | 19.75 | met |
+| flat50 | ±1 | dB | −0.15 | −0.29 | −0.19 | −0.09 | met |
+| flat30 | ±1 | dB | −0.05 | 0.00 | −0.18 | 0.19 | met |
+| slicer | ≤ 0 | decisions | 0 | 0 | 1 | 0 | pending (one sample of 40) |
 | power | ≤ 16 | mW | 10.45 | — | — | — | met |
 | function | ≤ 0 | bits | 2 | 3 | 0 | 0 | pending |
 | function_tt | ≤ 0 | bits | 2 | — | — | — | pending |
@@ -86,59 +85,60 @@ SIGNOFF PASS, DRC 0 errors, LVS match, gain 19.54 dB at worst (ff_cold).
 | stability_dm | ≥ 45 | degrees | 104 | 99 | 110 | 101 | met |
 | stability_cm | ≥ 45 | degrees | 110 | 109 | 117 | 107 | met |
 | acquisition, model_gain, logic_bench, logic_reset, flow_drc, setup/hold | | | | | | | pending: no bench yet |
-| cover57 (stretch) | ≤ 57 | GHz | 57.75 | 57.08 | none | 58.70 | missed |
-| cover64 (stretch) | ≥ 64 | GHz | 65.66 | 64.89 | none | 67.16 | no figure at ss_hot |
+| cover57 (stretch) | ≤ 57 | GHz | 57.75 | 57.08 | 56.44 | 58.70 | missed |
+| cover64 (stretch) | ≥ 64 | GHz | 65.66 | 64.89 | 63.72 | 67.16 | missed at ss_hot |
 | rate1g (stretch) | ≤ 0 | bits | 17 | 18 | 17 | 15 | missed |
-| lock_range | ≥ 110 | MHz | 50 | 50 | 50 | 80 | pending (see below) |
+| lock_range | ≥ 110 | MHz | 50 | 50 | 50 | 50 | pending (110 not held; 50 is the lower bound) |
 | osc_loop_gain | ≥ 2 | | 2.30 | 1.87 | 1.60 | 3.20 | pending |
 | bbamp_bw | ≥ 300 | MHz | 368 | 359 | 345 | 398 | met |
 | slicer_tau | ≥ 100 | µs | 248 | 178 | 313 | 198 | met |
-| slicer_sigma | ≤ 1.6 | mV | 1.52 | 1.26 | — | — | met, 30 samples |
-| lo_offset_sweep | ≤ 3 | mV | 11.3 | 12.5 | none | 20.7 | pending |
+| slicer_sigma | ≤ 1.6 | mV | 1.75 | 1.38 | — | — | pending (30 samples; 1.48 over 200) |
+| lo_offset_sweep | ≤ 3 | mV | 11.6 | 12.7 | 2.8 | 20.8 | pending |
 | hbt_vbc | ≥ 0 | mV | 398 | 399 | 407 | 393 | met |
 | mos_sat | ≥ 0 | mV | 102 | 19.3 | 40.9 | 123 | met |
 | dac_lsb | ≤ 8 | ns | 6.20 | 6.93 | 7.09 | 5.45 | met |
 | dac_3lsb | ≤ 8 | ns | 6.42 | 7.26 | 7.20 | 5.92 | met |
 | dac_fs | ≤ 30 | ns | 0.51 | 0.63 | 0.72 | 0.40 | met |
 | dac_rout | ≤ 8 | kΩ | 6.85 | 7.68 | 7.74 | 6.09 | met |
-| dac_mono | ≤ 0 | codes | 0 | 0 | 0 | 0 | met, 10 samples at each corner |
+| dac_mono | ≤ 0 | codes | 0 | — | — | — | met, 10 samples at tt |
 | dac_current | ≤ 50 | µA | 40.2 | 33.1 | 32.5 | 49.6 | met |
 
-That run ended SIGNOFF FAIL, for two reasons that the commit after it
-addresses in signoff/pending and in one deck. At ss_hot one of the tune
-bench's 256 operating points (code 159) did not converge, so f_code0,
-f_code255 and span16 had no figure there; the transient codes of the same
-run counted 56.44 GHz at code 0 and 63.74 GHz at code 255 (design notes,
-35). And the range deck lost the offset it had found held (design notes,
-36); the lock_range figures above are the largest offsets whose bursts held
-in that run's logs. The whole run has not been repeated since.
+The drawn blocks' own configurations gave the figures below in the same run,
+each with its block extracted and its neighbours as schematics.
+
+| configuration | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
+|---|---|---|---|---|---|---|---|
+| mixer | gain (conv) | ≥ 18 dB | 19.71 | 20.51 | 19.59 | 19.58 | met; DRC 0, LVS match |
+| osc_core | f_code255 (osc) | ≥ 63 GHz | 61.26 | 60.60 | 59.57 | 62.59 | pending; DRC 0, LVS match |
 
 ## 4 Benches and CPU time
 
-Every 60 GHz transient runs at tmax 0.5 ps. The table gives each bench's
-CPU-minutes at each corner in the CI run, read as the wall time of each run
-with eight or more runs at a time on 8 cores (`benches/cpu_minutes.py`),
-which reads somewhat high: `times` gave 260 CPU-minutes for the whole
-ganilo configuration against 299 summed here. The mixer's configuration
-adds 26.
+Every 60 GHz transient runs at tmax 0.5 ps (doc/records/timestep.md). The
+table gives each bench's CPU-minutes at each corner in the same run, read
+as the wall time of each run (`benches/cpu_minutes.py`) with at most eight
+runs at a time on 8 cores; their sum, 206.6, agrees with the 207.0
+CPU-minutes that `times` gave for the whole `make test`.
 
 | bench | level | runs of the deck | tt | ss_cold | ss_hot | ff_cold | total |
 |---|---|---|---|---|---|---|---|
-| tune | top | 256 operating points, 9 codes of 5 ns | 5.5 | 5.8 | 5.6 | 6.7 | 23.7 |
-| lock | receiver | f0 11 ns, 4 bursts of 26 ns | 6.7 | 7.1 | 6.1 | 7.7 | 27.6 |
-| range | receiver | f0, 6 bursts of 36 ns while 110 MHz fails | 15.5 | 16.4 | 14.4 | 17.4 | 63.8 |
-| flat | receiver | f0 11 ns, 1 burst of 32 ns at three levels | 2.3 | 2.5 | 2.0 | 2.9 | 9.7 |
-| slicer | receiver | 10 samples of f0 7 ns and a burst of 27 ns | 20.7 | 22.0 | 13.7 | 20.6 | 77.0 |
-| chain | top | f0 8 ns, a burst of 99 ns | 11.6 | 13.3 | 10.8 | 15.1 | 50.8 |
-| data | receiver | f0 8 ns, a burst of 91 ns | 6.3 | 6.7 | 5.7 | 7.0 | 25.7 |
-| slicer_offset | slicer | 30 samples | 6.8 | 5.8 | | | 12.7 |
-| dac | DAC | 1 transient, 256 operating points (10 samples at tt) | 5.8 | 0.7 | 0.7 | 0.6 | 7.8 |
+| tune | DAC and front end | a DC sweep of 256 codes, 9 codes of 5 ns | 3.9 | 3.9 | 3.4 | 4.7 | 15.9 |
+| lock | front end | f0 11 ns, 4 bursts of 26 ns, fewer once decided | 4.4 | 4.7 | 4.0 | 5.0 | 18.1 |
+| range | front end | f0, 2 bursts of 30 ns a side while 110 MHz fails | 4.8 | 5.1 | 4.4 | 5.6 | 19.9 |
+| flat | front end | f0 11 ns, 1 burst of 32 ns at three levels | 1.8 | 1.8 | 1.6 | 2.0 | 7.2 |
+| slicer | receiver | 10 samples of f0 7 ns and a burst of 23 ns | 15.1 | 15.7 | 13.4 | 17.4 | 61.6 |
+| chain | top | f0 8 ns, a burst of 99 ns | 8.9 | 9.5 | 8.0 | 10.4 | 36.7 |
+| data | receiver | f0 8 ns, a burst of 91 ns | 4.6 | 4.9 | 4.2 | 5.4 | 19.1 |
+| slicer_offset | slicer | 30 samples | 4.0 | 3.9 | | | 7.8 |
+| dac | DAC | 1 transient, 256 operating points (10 samples at tt) | 5.1 | 0.5 | 0.5 | 0.4 | 6.5 |
 | stab, dcop | receiver | AC and operating point | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
-| conv (mixer) | receiver, mixer extracted | f0, 2 bursts | 6.1 | 6.5 | 5.9 | 7.1 | 25.6 |
+| stab (fault) | receiver | the planted fault's copy | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
+| conv (mixer) | front end, mixer extracted | f0, 2 bursts | 2.9 | 3.0 | 2.6 | 3.4 | 11.9 |
+| osc (osc_core) | front end, core extracted | 1 transient of 5 ns | 0.4 | 0.4 | 0.3 | 0.4 | 1.5 |
 
-`make test` took 2578 s of wall time on 8 cores and 260 CPU-minutes for
-the ganilo configuration, against 30 minutes and 200 CPU-minutes (design
-review R13, open, in signoff/pending).
+`make test` took 1746 s of wall time on 8 cores and 207 CPU-minutes,
+against 30 minutes and 200 CPU-minutes (design review R13): the wall time
+is met, the CPU budget missed by 7 CPU-minutes (signoff/pending). The
+slicer's 40 samples are the largest part.
 
 The two planted faults are listed below. The sign-off applies each patch
 to a copy of the project and requires the named check to fail there.
