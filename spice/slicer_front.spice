@@ -20,8 +20,10 @@ XNprn gn   vgn  cm   vss  sg13_lv_nmos w=0.15u l=40u ng=1
 XRts  vdd  ss   vss  rppd  w=1u   l=27u                            $ tail, about 60 uA at tt
 XPsa  sn   gp   ss   vdd  sg13_lv_pmos w=24u l=0.5u ng=4           $ 12 um2: 0.9 mV pair, 146 fF at inp
 XPsb  sp   gn   ss   vdd  sg13_lv_pmos w=24u l=0.5u ng=4
-XRsa  sn   vss  vss  rppd  w=2u   l=150u                           $ gain 6, output near 0.3 V
-XRsb  sp   vss  vss  rppd  w=2u   l=150u
+* 1u-wide loads carry a quarter of a 2u load's body capacitance: a '1' then
+* clears within a clock at ss_hot (design notes, 48).
+XRsa  sn   vss  vss  rppd  w=1u   l=75u                            $ gain 6, output near 0.3 V
+XRsb  sp   vss  vss  rppd  w=1u   l=75u
 
 * ---- threshold preamplifier
 * Same W/L, current and loads as the signal side, so both gains and both outputs'
@@ -29,6 +31,6 @@ XRsb  sp   vss  vss  rppd  w=2u   l=150u
 XRtt  vdd  st   vss  rppd  w=1u   l=27u
 XPta  tn   thp  st   vdd  sg13_lv_pmos w=48u l=1u   ng=8           $ 48 um2: 0.45 mV pair
 XPtb  tp   thn  st   vdd  sg13_lv_pmos w=48u l=1u   ng=8
-XRta  tn   vss  vss  rppd  w=2u   l=150u
-XRtb  tp   vss  vss  rppd  w=2u   l=150u
+XRta  tn   vss  vss  rppd  w=1u   l=75u
+XRtb  tp   vss  vss  rppd  w=1u   l=75u
 .ends slicer_front

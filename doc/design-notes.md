@@ -369,3 +369,12 @@ whole top through the project's configuration.
     Attempts five and six were made before the rest of the specification
     was built, against the rule that a row missed after three recorded
     attempts waits for it; the row stays in signoff/pending.
+48. **The slicer's preamplifier held a '1' for more than a clock (note 45's
+    cause).** In ss_hot sample 6 the signal preamplifier's output still
+    read 42 mV against the threshold side's 67 mV when the input had
+    fallen to -1 mV, and the latch resolved 0.8 ns after the edge, after
+    the 0.75 ns read (a scratch rerun of the sample's deck with the latch
+    nodes saved). Cause: the 2 um by 150 um rppd loads carry about 30 fF
+    of body capacitance each, which sets a ~1.3 ns output time constant.
+    Fix: loads 1 um by 75 um, the same squares at a quarter of the area:
+    the same sample reads the zero in time (errors 0, scratch rerun).
