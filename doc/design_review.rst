@@ -15,7 +15,7 @@ specification fails or cannot be shown, *medium* where an own row or a
 budget of the plan fails, *low* where only a record or a document is
 missing.
 
-"CI run" is ``.ci/run`` on a clean clone of commit 74ab8cd (2026-12-23,
+"CI run" is ``.ci/run`` on a clean clone of commit 556dbde (2026-12-23,
 ``signoff run`` on every configuration, four corners); README section 3
 gives its figures. "sim" names a ``signoff sim`` run of one bench at one corner on
 the same sources.
@@ -49,7 +49,7 @@ The table below holds R1–R9.
      - medium
      - feedback through a second input pair; the mixer sees gates only
      - ``stab``, own row ``bbamp_bw`` ≥ 300 MHz beside both phase margins:
-       368 MHz, 104° and 110° at tt, 345 MHz at ss_hot (CI run)
+       344 MHz, 103° and 110° at tt, 325 MHz at ss_hot (CI run)
    * - R3
      - no DC-coupled chain meets the slicer row
      - high
@@ -176,18 +176,19 @@ The table below holds R10–R15.
      - high
      - a StrongARM with a second input pair, a preamplifier ahead of each
        pair (design notes 34)
-     - own row ``slicer_sigma``: 1.75 mV at tt and 1.38 mV at ss_cold over
-       30 samples, 1.48 mV over 200 at tt (doc/records/mismatch.md; design
-       notes 46); locked ``slicer`` row: one wrong decision in 40 samples,
-       at ss_hot (CI run; design notes 45); both open
+     - own row ``slicer_sigma``: 1.5999 mV at tt and 1.41 mV at ss_cold
+       over 30 samples (CI run), 1.48 mV over 200 at tt before the
+       preamplifier's 1 µm loads (doc/records/mismatch.md; design notes 46
+       and 48); locked ``slicer`` row: 0 wrong decisions in all 40 samples
+       (CI run)
    * - R13
      - the sign-off took 680 CPU-minutes
      - high
      - the receiver level without the DAC, one 0.5 ps step, fewer and
        shorter runs (design notes 27)
-     - CI's CPU time (README section 4): 207 CPU-minutes and 29 minutes
-       of wall time for the three configurations, against 200 and 30 (CI
-       run); the CPU budget open. The front end without the slicer's latch,
+     - CI's CPU time (README section 4): 220 CPU-minutes and 1819 s of
+       wall time for the three configurations, against 200 and 1800 s (CI
+       run; 207 and 1746 s the run before); open. The front end without the slicer's latch,
        the clock held where no decision is read, and the range search
        that stops once 110 MHz has failed (design notes 39 and 40)
    * - R14

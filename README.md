@@ -59,41 +59,42 @@ time, each bench's CPU-minutes and `signoff/pending`.
 ## 3 Results
 
 The table gives every row at every corner from the last whole run, `.ci/run`
-on a clean clone of commit 74ab8cd (2026-12-23, empty HOME; `signoff run` on
+on a clean clone of commit 556dbde (2026-12-23, empty HOME; `signoff run` on
 every configuration, four corners, the slicer row with 10 mismatch samples
 at each). For a row with a minimum the least value at each corner is given,
 with a maximum the greatest. "pending" means that the row stands in
-`signoff/pending` with its reason. That run ended SIGNOFF OPEN for ganilo and
-osc_core and SIGNOFF PASS for the mixer. Every row below holds on the
+`signoff/pending` with its reason. With the pending list of the commit after
+it, which drops the slicer's two rows that this run met, that run ends
+SIGNOFF OPEN for ganilo and osc_core; it ended SIGNOFF PASS for the mixer. Every row below holds on the
 schematic; the extracted blocks' rows follow the table.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
 | f_code0 | ≤ 59 | GHz | 57.75 | 57.08 | 56.44 | 58.70 | met |
 | f_code255 | ≥ 63 | GHz | 65.66 | 64.89 | 63.72 | 67.16 | met |
-| span16 | ≤ 800 | MHz | 579 | 579 | 538 | 620 | met |
-| lock25 | ≤ 20 | ns | 4.42 | 4.50 | 3.58 | 3.77 | met |
-| lock40 | ≤ 40 | ns | 4.94 | 5.09 | 4.27 | 4.05 | met |
-| gain | ≥ 18 | dB | 19.76 | 20.59 | 19.81 | 19.75 | met |
-| flat50 | ±1 | dB | −0.15 | −0.29 | −0.19 | −0.09 | met |
-| flat30 | ±1 | dB | −0.05 | 0.00 | −0.18 | 0.19 | met |
-| slicer | ≤ 0 | decisions | 0 | 0 | 1 | 0 | pending (one sample of 40) |
+| span16 | ≤ 800 | MHz | 579 | 579 | 538 | 619 | met |
+| lock25 | ≤ 20 | ns | 4.46 | 4.50 | 3.58 | 3.77 | met |
+| lock40 | ≤ 40 | ns | 4.98 | 5.09 | 4.28 | 4.05 | met |
+| gain | ≥ 18 | dB | 19.77 | 20.60 | 19.81 | 19.75 | met |
+| flat50 | ±1 | dB | −0.15 | −0.30 | −0.21 | −0.09 | met |
+| flat30 | ±1 | dB | −0.04 | 0.01 | −0.17 | 0.19 | met |
+| slicer | ≤ 0 | decisions | 0 | 0 | 0 | 0 | met, 40 samples |
 | power | ≤ 16 | mW | 10.45 | — | — | — | met |
-| function | ≤ 0 | bits | 2 | 3 | 0 | 0 | pending |
+| function | ≤ 0 | bits | 2 | 2 | 0 | 0 | pending |
 | function_tt | ≤ 0 | bits | 2 | — | — | — | pending |
 | lock_flag | ≥ 1 | flag | 1 | 1 | 1 | 1 | met |
-| stability_dm | ≥ 45 | degrees | 104 | 99 | 110 | 101 | met |
+| stability_dm | ≥ 45 | degrees | 103 | 98 | 109 | 100 | met |
 | stability_cm | ≥ 45 | degrees | 110 | 109 | 117 | 107 | met |
 | acquisition, model_gain, logic_bench, logic_reset, flow_drc, setup/hold | | | | | | | pending: no bench yet |
 | cover57 (stretch) | ≤ 57 | GHz | 57.75 | 57.08 | 56.44 | 58.70 | missed |
 | cover64 (stretch) | ≥ 64 | GHz | 65.66 | 64.89 | 63.72 | 67.16 | missed at ss_hot |
-| rate1g (stretch) | ≤ 0 | bits | 17 | 18 | 17 | 15 | missed |
+| rate1g (stretch) | ≤ 0 | bits | 16 | 17 | 15 | 15 | missed |
 | lock_range | ≥ 110 | MHz | 50 | 50 | 50 | 50 | pending (110 not held; 50 is the lower bound) |
 | osc_loop_gain | ≥ 2 | | 2.30 | 1.87 | 1.60 | 3.20 | pending |
-| bbamp_bw | ≥ 300 | MHz | 368 | 359 | 345 | 398 | met |
+| bbamp_bw | ≥ 300 | MHz | 344 | 337 | 325 | 369 | met |
 | slicer_tau | ≥ 100 | µs | 248 | 178 | 313 | 198 | met |
-| slicer_sigma | ≤ 1.6 | mV | 1.75 | 1.38 | — | — | pending (30 samples; 1.48 over 200) |
-| lo_offset_sweep | ≤ 3 | mV | 11.6 | 12.7 | 2.8 | 20.8 | pending |
+| slicer_sigma | ≤ 1.6 | mV | 1.60 | 1.41 | — | — | met, 30 samples (1.5999 at tt) |
+| lo_offset_sweep | ≤ 3 | mV | 11.6 | 12.8 | 2.8 | 20.8 | pending |
 | hbt_vbc | ≥ 0 | mV | 398 | 399 | 407 | 393 | met |
 | mos_sat | ≥ 0 | mV | 102 | 19.3 | 40.9 | 123 | met |
 | dac_lsb | ≤ 8 | ns | 6.20 | 6.93 | 7.09 | 5.45 | met |
@@ -108,7 +109,7 @@ each with its block extracted and its neighbours as schematics.
 
 | configuration | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
-| mixer | gain (conv) | ≥ 18 dB | 19.71 | 20.51 | 19.59 | 19.58 | met; DRC 0, LVS match |
+| mixer | gain (conv) | ≥ 18 dB | 19.72 | 20.52 | 19.60 | 19.56 | met; DRC 0, LVS match |
 | osc_core | f_code255 (osc) | ≥ 63 GHz | 61.26 | 60.60 | 59.57 | 62.59 | pending; DRC 0, LVS match |
 
 ## 4 Benches and CPU time
@@ -116,29 +117,30 @@ each with its block extracted and its neighbours as schematics.
 Every 60 GHz transient runs at tmax 0.5 ps (doc/records/timestep.md). The
 table gives each bench's CPU-minutes at each corner in the same run, read
 as the wall time of each run (`benches/cpu_minutes.py`) with at most eight
-runs at a time on 8 cores; their sum, 206.6, agrees with the 207.0
+runs at a time on 8 cores; their sum, 219.6, agrees with the 219.9
 CPU-minutes that `times` gave for the whole `make test`.
 
 | bench | level | runs of the deck | tt | ss_cold | ss_hot | ff_cold | total |
 |---|---|---|---|---|---|---|---|
-| tune | DAC and front end | a DC sweep of 256 codes, 9 codes of 5 ns | 3.9 | 3.9 | 3.4 | 4.7 | 15.9 |
-| lock | front end | f0 11 ns, 4 bursts of 26 ns, fewer once decided | 4.4 | 4.7 | 4.0 | 5.0 | 18.1 |
-| range | front end | f0, 2 bursts of 30 ns a side while 110 MHz fails | 4.8 | 5.1 | 4.4 | 5.6 | 19.9 |
-| flat | front end | f0 11 ns, 1 burst of 32 ns at three levels | 1.8 | 1.8 | 1.6 | 2.0 | 7.2 |
-| slicer | receiver | 10 samples of f0 7 ns and a burst of 23 ns | 15.1 | 15.7 | 13.4 | 17.4 | 61.6 |
-| chain | top | f0 8 ns, a burst of 99 ns | 8.9 | 9.5 | 8.0 | 10.4 | 36.7 |
-| data | receiver | f0 8 ns, a burst of 91 ns | 4.6 | 4.9 | 4.2 | 5.4 | 19.1 |
-| slicer_offset | slicer | 30 samples | 4.0 | 3.9 | | | 7.8 |
-| dac | DAC | 1 transient, 256 operating points (10 samples at tt) | 5.1 | 0.5 | 0.5 | 0.4 | 6.5 |
+| tune | DAC and front end | a DC sweep of 256 codes, 9 codes of 5 ns | 4.5 | 4.5 | 3.8 | 5.4 | 18.2 |
+| lock | front end | f0 11 ns, 4 bursts of 26 ns, fewer once decided | 5.0 | 5.2 | 4.5 | 5.8 | 20.5 |
+| range | front end | f0, 2 bursts of 30 ns a side while 110 MHz fails | 4.8 | 5.1 | 4.2 | 5.4 | 19.5 |
+| flat | front end | f0 11 ns, 1 burst of 32 ns at three levels | 2.0 | 2.1 | 1.7 | 2.2 | 8.0 |
+| slicer | receiver | 10 samples of f0 7 ns and a burst of 23 ns | 15.5 | 17.4 | 13.6 | 19.5 | 66.0 |
+| chain | top | f0 8 ns, a burst of 99 ns | 9.8 | 10.0 | 8.4 | 10.8 | 39.0 |
+| data | receiver | f0 8 ns, a burst of 91 ns | 5.0 | 5.5 | 4.5 | 5.9 | 20.8 |
+| slicer_offset | slicer | 30 samples | 3.8 | 4.2 | | | 8.0 |
+| dac | DAC | 1 transient, 256 operating points (10 samples at tt) | 5.2 | 0.5 | 0.6 | 0.4 | 6.7 |
 | stab, dcop | receiver | AC and operating point | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
 | stab (fault) | receiver | the planted fault's copy | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
-| conv (mixer) | front end, mixer extracted | f0, 2 bursts | 2.9 | 3.0 | 2.6 | 3.4 | 11.9 |
-| osc (osc_core) | front end, core extracted | 1 transient of 5 ns | 0.4 | 0.4 | 0.3 | 0.4 | 1.5 |
+| conv (mixer) | front end, mixer extracted | f0, 2 bursts | 2.7 | 2.8 | 2.4 | 3.2 | 11.1 |
+| osc (osc_core) | front end, core extracted | 1 transient of 5 ns | 0.3 | 0.4 | 0.3 | 0.4 | 1.5 |
 
-`make test` took 1746 s of wall time on 8 cores and 207 CPU-minutes,
-against 30 minutes and 200 CPU-minutes (design review R13): the wall time
-is met, the CPU budget missed by 7 CPU-minutes (signoff/pending). The
-slicer's 40 samples are the largest part.
+`make test` took 1819 s of wall time on 8 cores and 220 CPU-minutes,
+against 1800 s and 200 CPU-minutes (design review R13): both are missed,
+by 19 s and 20 CPU-minutes (signoff/pending). The run of the commit before
+the slicer's 1 µm loads (design notes, 48) took 1746 s and 207
+CPU-minutes. The slicer's 40 samples are the largest part.
 
 The two planted faults are listed below. The sign-off applies each patch
 to a copy of the project and requires the named check to fail there.

@@ -342,7 +342,7 @@ whole top through the project's configuration.
     fallen, and the small locked '1' of this sample leaves no margin. The
     sample exists since the slicer was split into two cells (note 40),
     which changed the order of the mismatch draws; the samples before
-    the split all passed. Fix: not made; in signoff/pending.
+    the split all passed. Fix: note 48; all 40 samples pass since.
 46. **The slicer's sigma over 30 samples read 1.75 mV.** slicer_sigma at tt
     (CI run of bfbb12d), against 1.52 mV before the split; over 200
     samples 1.40 mV before the split and 1.48 mV after it (make mismatch,
@@ -350,7 +350,9 @@ whole top through the project's configuration.
     changed the mismatch draws; with sigma near 1.45 mV a 30-sample
     estimate spreads by about 0.19 mV, so the 1.6 mV budget has no margin
     against it. Fix: not made; a larger preamplifier pair would cut the
-    offset but load the baseband amplifier more; in signoff/pending.
+    offset but load the baseband amplifier more. After note 48 the same
+    30 samples give 1.5999 mV at tt and 1.41 at ss_cold (CI run of
+    556dbde): met, without margin.
 47. **The match with a resistive neutralisation met the locking range but
     multiplied the no-carrier offset (sixth attempt, not kept).** inj_gm
     with the match of note 43 (300 pH shunt), 5.5 fF neutralisation in
@@ -377,4 +379,8 @@ whole top through the project's configuration.
     nodes saved). Cause: the 2 um by 150 um rppd loads carry about 30 fF
     of body capacitance each, which sets a ~1.3 ns output time constant.
     Fix: loads 1 um by 75 um, the same squares at a quarter of the area:
-    the same sample reads the zero in time (errors 0, scratch rerun).
+    the same sample reads the zero in time (errors 0, scratch rerun), and
+    the CI run of 556dbde gives 0 wrong decisions in all 40 samples and 2
+    wrong bits in the chain at ss_cold against 3. The baseband amplifier's
+    bandwidth fell from 368 to 344 MHz at tt (325 at ss_hot), and the
+    sign-off took 220 CPU-minutes against 207.

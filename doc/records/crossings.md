@@ -189,7 +189,22 @@ Each miss of the tune run is listed with its likely cause.
 - **lo_offset_sweep at ss_cold_bcs**: 15.6 mV against 3. The row is open in
   signoff/pending at the sign-off corners (11.3 to 20.7 mV in CI).
 
-## 5 Not run
+## 5 Tune after its DC sweep
+
+The tune bench now takes the DAC's outputs from one DC sweep of the code
+(design notes, 37). `signoff sim benches/records.toml tune --corner
+ss_cold_bcs,ff_hot_wcs --samples 0 -j 2` on commit 04d76a7 (8.0
+CPU-minutes) gives a figure at both corners.
+
+| corner | f_code0 (≤ 59 GHz) | f_code255 (≥ 63 GHz) | span16 (≤ 800 MHz) | lo_offset_sweep (≤ 3 mV) |
+|---|---|---|---|---|
+| ss_cold_bcs | 60.56, missed | 68.33 | 551 | 15.7, missed |
+| ff_hot_wcs | 55.36 | 62.39, missed | 525 | 1.8 |
+
+The misses are those that the section above expected: the crossings add
+the two shifts of the band that the sign-off corners cancel.
+
+## 6 Not run
 
 The chain, flat, range and slicer benches (the slicer's decisions with a
 burst) were not run at the crossing corners, nor was tune at ss_cold and
