@@ -188,7 +188,8 @@ The table below holds R10–R15.
        shorter runs (design notes 27)
      - CI's CPU time (README section 4): 220 CPU-minutes and 1819 s of
        wall time for the three configurations, against 200 and 1800 s (CI
-       run; 207 and 1746 s the run before); open. The front end without the slicer's latch,
+       run; 207 and 1746 s the run before, 194 and 1618 s the run of
+       0496a1d); open. The front end without the slicer's latch,
        the clock held where no decision is read, and the range search
        that stops once 110 MHz has failed (design notes 39 and 40)
    * - R14
