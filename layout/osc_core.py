@@ -11,10 +11,10 @@ PR_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
 # ---- device sizes (spice/osc_core.spice) -----------------------------------
 CX    = 4.4                      # xcx1, xcx2 cap_cmim w = l
 RB_L  = 11.0                     # xrb1, xrb2 rppd w=1u
-CV    = 6.3                      # xcv* cap_cmim w = l
+CV    = 8.0                      # xcv* cap_cmim w = l
 MV    = {1: (8.0, 7), 2: (6.9, 6), 3: (6.9, 6)}  # xmv* by bank: w (um), ng
 RG_L  = 4.5                      # xrg* rhigh w=0.5u
-RS_L  = {"xrs0": 2.1, "xrs1": 5.2, "xrs2": 5.2}  # rppd w=1u
+RS_L  = {"xrs0": 3.63, "xrs1": 3.63, "xrs2": 3.63}  # rppd w=1u
 MT    = (250.0, 25)              # xmt, drawn as two halves of w=500u ng=50
 MD    = (20.0, 2)                # xmd
 L_MOS = "0.3u"
@@ -24,14 +24,14 @@ XQ    = 2.9                      # pair centres
 YRB   = 4.6                      # base resistors, lower body end
 XM    = 5.2                      # MIM columns, inner edge
 YCX   = -2.9                     # cross-coupling MIMs, lower edge
-YBAND = {3: -4.35, 2: -12.45, 1: -20.55}         # varactor MIMs, upper edges
+YBAND = {3: -4.35, 2: -14.15, 1: -23.95}         # varactor MIMs, upper edges
 XTR   = 4.9                      # gate via stacks, under the MIMs' inner rims
 XRG   = 6.3                      # gate resistors, inner body end
-XBUS  = {"ib": 11.6, "t2": 12.15, "t1": 12.7}    # tap buses, Metal2
-YBUS  = {"t1": -28.8, "t2": -29.4, "ib": -30.0}  # their runs to the string, Metal3
-YVT   = -28.1                    # vtune out to the right, Metal3
-YS    = -31.7                    # bias string, centre line
-YT    = -43.7                    # tail, Activ lower edge
+XBUS  = {"ib": 13.3, "t2": 13.85, "t1": 14.4}    # tap buses, Metal2
+YBUS  = {"t1": -32.2, "t2": -32.8, "ib": -33.4}  # their runs to the string, Metal3
+YVT   = -31.5                    # vtune out to the right, Metal3
+YS    = -35.1                    # bias string, centre line
+YT    = -47.1                    # tail, Activ lower edge
 TAP   = {1: "t1", 2: "t2", 3: "ib"}              # gate resistor tap by bank
 
 ly = pya.Layout()
@@ -211,11 +211,12 @@ def tank_columns():
         xm = x0 + CV / 2
         for k in (1, 2, 3):
             place("cmim", {"w": f"{CV}u", "l": f"{CV}u"}, x0, YBAND[k] - CV)
-        # TopMetal1 bridges
+        # TopMetal1 bridges, 0.6 um onto each plate: an 8 um MIM's
+        # TopMetal1 stops 0.22 um inside its edge
         xb = s * (XM + 2.2)
-        box("tm1", xb - 0.82, YBAND[3] - 0.2, xb + 0.82, YCX + 0.5)
-        box("tm1", xm - 0.82, YBAND[2] - 0.2, xm + 0.82, YBAND[3] - CV + 0.2)
-        box("tm1", xm - 0.82, YBAND[1] - 0.2, xm + 0.82, YBAND[2] - CV + 0.2)
+        box("tm1", xb - 0.82, YBAND[3] - 0.6, xb + 0.82, YCX + 0.5)
+        box("tm1", xm - 0.82, YBAND[2] - 0.6, xm + 0.82, YBAND[3] - CV + 0.6)
+        box("tm1", xm - 0.82, YBAND[1] - 0.6, xm + 0.82, YBAND[2] - CV + 0.6)
     label("tm1t", "tp", -XM - CV / 2, YBAND[3] - CV / 2)
     label("tm1t", "tn", XM + CV / 2, YBAND[3] - CV / 2)
 
@@ -290,8 +291,8 @@ def varactors():
     # vtune spine on the axis, out to the right on Metal3
     vbar("m2", 0.0, YVT - 0.15, YBAND[3] - CV / 2 + 1.0)
     via(0.0, YVT, "m2", "m3")
-    hbar("m3", 0.0, 13.5, YVT)
-    label("m3t", "vtune", 13.3, YVT)
+    hbar("m3", 0.0, 15.2, YVT)
+    label("m3t", "vtune", 15.0, YVT)
     for name, y in YBUS.items():
         hbar("m3", -XBUS[name] - 0.15, XBUS[name] + 0.15, y)
     label("m3t", "ib", -XBUS["ib"], YBUS["ib"])

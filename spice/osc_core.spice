@@ -25,16 +25,19 @@ xmd   nb   nb   vss  vss  sg13_lv_nmos  w=20u  l=0.3u ng=2    $ mirror and varac
 +     ad=3.8p  as=6.8p  pd=20.8u ps=41.4u
 
 * ---- varactor gate taps -----------------------------------------------------
-xrs0  t1   nb   vss  rppd  w=1u l=2.1u          $ 0.6 kohm: t1 at +0.06 V
-xrs1  t2   t1   vss  rppd  w=1u l=5.2u          $ 1.41 kohm: t2 at +0.20 V
-xrs2  ib   t2   vss  rppd  w=1u l=5.2u          $ 1.41 kohm: ib at +0.34 V
+* 0.1 V apart: the banks overlap enough for the drawn core's range, while
+* the steepest 16 codes stay under 600 MHz
+xrs0  t1   nb   vss  rppd  w=1u l=3.63u         $ 1.0 kohm: t1 at +0.10 V
+xrs1  t2   t1   vss  rppd  w=1u l=3.63u         $ 1.0 kohm: t2 at +0.20 V
+xrs2  ib   t2   vss  rppd  w=1u l=3.63u         $ 1.0 kohm: ib at +0.30 V
 
 * ---- varactor banks ---------------------------------------------------------
-* Source and drain on vtune, gate through 60 fF and biased from its tap through
-* 13.5 kohm (tau ~1 ns, < 0.1 mS differential). L=0.3u gives Cmax/Cmin ~3.
+* Source and drain on vtune, gate through 96 fF and biased from its tap through
+* 13.5 kohm (tau ~1.3 ns, < 0.1 mS differential). L=0.3u gives Cmax/Cmin ~3;
+* 96 fF in place of 60 dilutes it less, for the drawn core's gate wiring.
 * bank 1 on t1: turns off first, widest since f rises slowest there
-xcv1p tp   g1p  cap_cmim  w=6.3u l=6.3u
-xcv1n tn   g1n  cap_cmim  w=6.3u l=6.3u
+xcv1p tp   g1p  cap_cmim  w=8u   l=8u
+xcv1n tn   g1n  cap_cmim  w=8u   l=8u
 xmv1p vtune g1p vtune vss sg13_lv_nmos  w=8u   l=0.3u ng=7
 +     ad=1.69p as=1.69p pd=12.1u ps=12.1u
 xmv1n vtune g1n vtune vss sg13_lv_nmos  w=8u   l=0.3u ng=7
@@ -42,8 +45,8 @@ xmv1n vtune g1n vtune vss sg13_lv_nmos  w=8u   l=0.3u ng=7
 xrg1p g1p  t1   vss  rhigh  w=0.5u l=4.5u
 xrg1n g1n  t1   vss  rhigh  w=0.5u l=4.5u
 * bank 2 on t2
-xcv2p tp   g2p  cap_cmim  w=6.3u l=6.3u
-xcv2n tn   g2n  cap_cmim  w=6.3u l=6.3u
+xcv2p tp   g2p  cap_cmim  w=8u   l=8u
+xcv2n tn   g2n  cap_cmim  w=8u   l=8u
 xmv2p vtune g2p vtune vss sg13_lv_nmos  w=6.9u l=0.3u ng=6
 +     ad=1.31p as=1.66p pd=9.18u ps=12.1u
 xmv2n vtune g2n vtune vss sg13_lv_nmos  w=6.9u l=0.3u ng=6
@@ -51,8 +54,8 @@ xmv2n vtune g2n vtune vss sg13_lv_nmos  w=6.9u l=0.3u ng=6
 xrg2p g2p  t2   vss  rhigh  w=0.5u l=4.5u
 xrg2n g2n  t2   vss  rhigh  w=0.5u l=4.5u
 * bank 3 on ib: turns off last
-xcv3p tp   g3p  cap_cmim  w=6.3u l=6.3u
-xcv3n tn   g3n  cap_cmim  w=6.3u l=6.3u
+xcv3p tp   g3p  cap_cmim  w=8u   l=8u
+xcv3n tn   g3n  cap_cmim  w=8u   l=8u
 xmv3p vtune g3p vtune vss sg13_lv_nmos  w=6.9u l=0.3u ng=6
 +     ad=1.31p as=1.66p pd=9.18u ps=12.1u
 xmv3n vtune g3n vtune vss sg13_lv_nmos  w=6.9u l=0.3u ng=6

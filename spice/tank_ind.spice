@@ -2,14 +2,13 @@
 * tank_ind.spice   centre-tapped tank inductor, lumped, Q 10
 * ==========================================================================
 .subckt tank_ind tp tn ct
-* L = 80.5 pH a half (161 pH differential) places the band against the
-* ~40..52 fF differential of osc_core, inj_gm and the mixer: 78 pH put code 0
-* at 59.30 GHz at ff_cold in the whole top (limit 59); 79.5 pH put it at
-* 59.01 GHz once the injector was degenerated (`signoff sim ... tune`,
-* ff_cold); 80.5 pH moves the band down 0.6%: code 0 at 58.64 GHz at
-* ff_cold and code 255 at 63.69 GHz at ss_hot (CI run of commit 084490f)
-lp  ct  xp  80.5p
-rp  xp  tp  3.035      $ Q = 10 at 60 GHz: 2*pi*60e9*80.5e-12/10
-ln  ct  xn  80.5p
-rn  xn  tn  3.035      $ Q = 10 at 60 GHz
+* L = 66.9 pH a half (134 pH differential) places the band against
+* osc_core and the mixer as drawn, whose wiring adds ~11 fF a tank node:
+* code 0 at 58.81 GHz at ff_cold and code 255 at 63.17 GHz at ss_hot
+* (`signoff sim ... tune`, extracted). Q = 10 is the design's assumption for
+* a lumped spiral at 60 GHz.
+lp  ct  xp  66.9p
+rp  xp  tp  2.522      $ Q = 10 at 60 GHz: 2*pi*60e9*66.9e-12/10
+ln  ct  xn  66.9p
+rn  xn  tn  2.522      $ Q = 10 at 60 GHz
 .ends tank_ind

@@ -384,3 +384,39 @@ whole top through the project's configuration.
     wrong bits in the chain at ss_cold against 3. The baseband amplifier's
     bandwidth fell from 368 to 344 MHz at tt (325 at ss_hot), and the
     sign-off took 220 CPU-minutes against 207.
+
+## Drawn core in the sign-off (fourth build)
+
+49. **Every ngspice run used more than one thread.** One osc run at tt took
+    38.7 s of CPU time in 19.6 s of wall time with the decks as they were,
+    and 28.4 s of CPU time with one thread, at the same 60.2859 GHz (plain
+    ngspice on a copy of the run's deck). Cause: no deck or configuration
+    set `num_threads`, so the kit's compiled models ran in parallel threads
+    inside each run, while signoff already runs the runs in parallel. The
+    per-bench CPU figures of the README, taken as each run's wall time,
+    were therefore low, and the total from bash `times` carried the
+    threads' overhead. Fix: `num_threads=1` in the `[spice]` options of
+    every configuration.
+50. **The band re-centred for the drawn core (third attempt on
+    f_code255 extracted, after notes 41 and 44).** With osc_core and the
+    mixer both extracted, code 0 ran 53.42 to 55.69 GHz and code 255 58.62
+    to 61.61 GHz (`signoff sim` of a scratch copy of the osc bench at codes
+    0 and 255, four corners): the corners take 4.5% of a 10% tuning ratio
+    (moving one model set to typical at ff_cold code 0 and at ss_hot code
+    255: HBTs 0.69 and 0.70 GHz, MIMs 0.63 and 0.51, temperature 0.17 and
+    0.61, MOS -0.48 and -0.42, supply -0.24 and 0.21, resistors 0.12 and
+    0.26). Cause: the drawn core and mixer add ~11 fF a tank node, so code
+    255 over code 0 fell from 1.137 to 1.102 at tt. Varactors 1.5 times
+    wider did not start at code 0 at tt, nor did 150 fF MIMs. Fix: the
+    banks' MIMs 96 fF (8 um) in place of 60, their taps 0.1 V apart in
+    place of 0.14, and the tank 66.9 pH a half in place of 80.5 (layout
+    redrawn, DRC 0, LVS match): `signoff sim signoff/ganilo.toml tune`,
+    now on the extracted blocks, gives f_code0 57.79 GHz at tt and 58.81
+    at ff_cold, f_code255 64.89 at tt and 63.17 at ss_hot, span16 525 to
+    580 MHz; the osc bench 64.18 to 67.22 GHz. The cost is the tank's
+    lower impedance: the start-up loop gain at code 0 falls to 1.87 at tt
+    and 1.33 at ss_hot (stab, extracted; 2.30 and 1.60 before on the
+    schematic), and the conversion gain to 18.26 dB at ss_hot (lock,
+    extracted). A 20% larger tail raised the loop gain by 8% at ss_hot but
+    lowered code 0 by 0.4 GHz and moves the varactors' reference (stab on
+    the schematic, not kept).
