@@ -34,11 +34,8 @@ layout: $(LAYOUTS) ## draw build/gds/ from layout/*.py
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -r $<
 
-doc/mixer_layout.png: layout/mixer.py ## picture of the mixer layout
-	$(KLAYOUT) -r $< -rd png=$@
-
-doc/osc_core_layout.png: layout/osc_core.py ## picture of the oscillator core layout
-	$(KLAYOUT) -r $< -rd png=$@
+doc/%_layout.png: build/gds/%.gds doc/layout_png.py ## picture of a layout (doc/mixer_layout.png, doc/osc_core_layout.png)
+	$(KLAYOUT) -r doc/layout_png.py -rd gds=$< -rd png=$@
 
 timestep: ## convergence of BENCH in tmax and reltol at tt (doc/records/timestep.md)
 	signoff sim signoff/ganilo.toml $(BENCH) --corner tt --at tmax=$(STEPS)

@@ -203,11 +203,3 @@ label("m2t", "rfn", XL + 0.20, -2.9)
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
 
-# ---- picture, when asked: klayout -zz -r layout/mixer.py -rd png=FILE -------
-if globals().get("png"):
-    view = pya.LayoutView()
-    view.load_layout(OUT, "sg13g2")
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 600, 560)

@@ -377,11 +377,3 @@ tail(bias_string())
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
 
-# ---- picture, when asked: klayout -zz -r layout/osc_core.py -rd png=FILE ---
-if globals().get("png"):
-    view = pya.LayoutView()
-    view.load_layout(OUT, "sg13g2")
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 600, 560)
