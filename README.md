@@ -183,7 +183,7 @@ The folders are listed below.
     tests/faults/ planted faults, each a patch that the sign-off applies
                   to a copy
     doc/          design_review.rst, design-notes.md, records/, layout
-                  pictures
+                  pictures and layout_png.py, which draws them
     Makefile      the targets of section 2
     .ci/run       CI
 
