@@ -8,11 +8,14 @@ ganilo lock: lock time and conversion gain at -50 dBm, mid code
 .param vsig = 0
 .param fcar = 60g
 .param phc  = 0
+* first length of a burst after its edge; an undecided burst runs again longer
+.param tburst = 14n
 .csparam tstart = tstart
 .csparam vs_m50 = vs_m50
 .csparam tmaxf  = tmax
 .csparam rtol   = rtol
 .csparam ttol   = ttol
+.csparam tburst = tburst
 
 * ---- DUT and fixtures -----------------------------------------------------
 vdd    vdd  0  {vdd}
@@ -75,10 +78,10 @@ destroy all
 * ---- bursts at f0 + off ---------------------------------------------------
 * The carrier arrives in antiphase with v(tp) - v(tn), whose phase at the
 * edge the RF-off run gives: runs are alike until the burst starts.
-* A burst first runs 20 ns. Its lock time is decided when the phase has held
-* within 10 deg of its final value from at least 5 ns before the end and
-* spreads less than 2 deg over the final 5 ns; otherwise it runs again for
-* the limit plus the 5 ns window.
+* A burst first runs tburst. Its lock time is decided when the phase has
+* held within 10 deg of its final value from at least 5 ns before the end
+* and spreads less than 2 deg over the final 5 ns; otherwise it runs again
+* for the limit plus the 5 ns window.
 let vsrc_mv = vs_m50*1e3
 echo "vsrc_mv = $&vsrc_mv"
 let offs = vector(4)
@@ -94,7 +97,7 @@ while k lt 4
   if k ge 2
     let lfull = 45n
   end
-  let blen[0] = 20n
+  let blen[0] = tburst
   let done[0] = 0
   let phk = pi + 2*pi*f0*(tstart - tx) - 2*pi*fc*tstart
   let phk = phk - 2*pi*floor(phk/(2*pi))
