@@ -65,6 +65,19 @@ cbp  ap  rfp  10p
 cbn  an  rfn  10p
 .ends rf_src
 
+* ---- RF source placed during a run -----------------------------------------
+* As rf_src, with the carrier frequency in GHz read from node fcg, which the
+* deck's own source sets: a run can count f0 before its burst's edge, stop,
+* place the carrier and resume.
+.subckt rf_src_set rfp rfn env fcg params: vs=0 ph=0
+brp  sp  0    v = 0.5*vs*v(env)*sin(6.283185307179586e9*v(fcg)*time + ph)
+brn  sn  0    v = -0.5*vs*v(env)*sin(6.283185307179586e9*v(fcg)*time + ph)
+rsp  sp  ap   50
+rsn  sn  an   50
+cbp  ap  rfp  10p
+cbn  an  rfn  10p
+.ends rf_src_set
+
 * ---- reference, threshold and clock ---------------------------------------
 * iref is fed from vdd, so it counts in the supply power
 * The clock starts tclk/8 after tck0, while it is low. A run that reads no
