@@ -88,8 +88,11 @@ echo "coupled inputs move by $&dgp mV and $&dgn mV from the operating point to R
 destroy all
 
 * ---- the burst at f0 + 25 MHz ---------------------------------------------
+* the run stops just after the last decision read before tend
 let fc   = f0 + 25e6
 let tend = tstart + tone + tzero
+let klast = floor((tend - tclk/2 - 0.75n)/tclk - 1e-6)
+let trun = tclk/2 + klast*tclk + 0.75n + 10p
 let gpi  = 2*gpop - gpst
 let gni  = 2*gnop - gnst
 let tck = floor((tstart + tjudge - 2n)*1e9)*1e-9
@@ -100,9 +103,9 @@ alterparam gpic = $&gpi
 alterparam gnic = $&gni
 reset
 save v(q) v(xr.xfe.bbp) v(xr.xfe.bbn)
-tran $&tmaxf $&tend 0 $&tmaxf
+tran $&tmaxf $&trun 0 $&tmaxf
 let tlast = time[length(time) - 1]
-if tlast lt tend*0.999999
+if tlast lt trun*0.999999
   echo "ERROR: slicer burst stopped at $&tlast s"
   quit 1
 end
