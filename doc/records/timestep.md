@@ -67,3 +67,38 @@ bench's blocks and step.
 Codes 32 apart give the steepest 16 codes within 0.5% of codes 16 apart: on
 the tune.dat of a run of 14 codes 16 apart at tt (the first build's core,
 the R-2R DAC), 578.7 MHz from every second code against 576.1 MHz from all.
+
+## 6 What a time point costs
+
+A scratch copy of the slicer deck (sample 1 at tt, as the CI run of
+0496a1d wrote it) was run with plain ngspice: the operating point, then
+the RF-off run to 7.2 ns at tmax 0.5 ps. ngspice's `rusage all` gave the
+counts in the table below.
+
+| run | time points | Newton iterations | analysis time (s) | device load time (s) |
+|---|---|---|---|---|
+| reltol 1e-4, as the benches | 14,413 | 68,147 | 21.05 | 18.92 |
+| reltol 1e-3 set after the `reset` | 14,408 | 60,874 | 21.03 | 18.72 |
+| tmax 0.7 ps, reltol 1e-4 | 12,077 | 57,343 | 18.98 | 17.08 |
+
+The device load takes 90% of the time, and it goes with the time points,
+not with the Newton iterations: 11% fewer iterations at reltol 1e-3 saved
+nothing. At 0.7 ps the step no longer stays at tmax (10,286 points if it
+did), so 17% fewer points than at 0.5 ps would need give only 10% less
+time, and the step varies as at 1 ps (section 3). reltol 1e-3 also moved
+the f0 counted from 6 ns by -27 MHz (61.8561 against 61.8833 GHz). A
+bench's CPU time is therefore its simulated nanoseconds times the devices
+that it carries, and neither tmax nor reltol is a lever.
+
+## 7 reltol in a deck's control block
+
+Every deck sets `option reltol=$&rtol` at the top of its `.control`
+block and then runs each transient after `alterparam` and `reset`. The
+`reset` reloads the circuit with the header's `.option reltol=1e-4` (the
+`[spice]` options of the sign-off configuration), so rtol reaches no run
+after a reset. The scratch deck of section 6 with `option reltol=1e-3`
+before its reset gave the same 68,147 iterations and the same figures as
+reltol 1e-4; vntol and abstol set there were lost the same way. The
+reltol half of `make timestep` (`--at rtol=1e-3,1e-4`) therefore runs the
+same deck twice for every deck but tune, which had no reset. The 9% of
+section 2 came from a scratch deck, not from a bench.
