@@ -49,6 +49,14 @@ level during the count and settles more slowly than behind a resistance
 and a capacitance, and the baseband offset follows vtune. A bench change
 that lowers a met row's figure by 10% eases it, so tune keeps the DAC.
 
+A second try fitted the DAC's output admittance at code 128 (157 fF at 1
+GHz, 42 fF and 21 mS at 123 GHz, tt) by 36 fF at vtune and 45 ohm to a
+node of 124 fF, behind the rest of the output resistance. vtune during
+the count then matched the DAC (0.40057 against 0.40059 V at code 255),
+but bbo_span_mv read 12.097 against 11.598 at tt and 3.194 against 2.820
+at ss_hot, and f_code0_ghz 57.720 against 57.746 at tt. It was not kept
+either.
+
 ## 3 lock
 
 A burst first runs 14 ns after its edge instead of 20 ns (`tburst`). The
