@@ -124,7 +124,9 @@ every nanosecond moved the largest deviation by 0.12 to 0.18 deg and the
 single check at 2 ns by 0.01 deg (tt). At ss_hot, where f0 is lowest,
 the changed deck counted 59.5798 GHz against 59.5796 in the CI run of
 0496a1d and held +50 and -50 MHz at 3.15 and 1.99 deg against 3.12 and
-2.10 deg, range_mhz 50, in 2.79 CPU-minutes.
+2.10 deg, range_mhz 50, in 2.79 CPU-minutes. At ss_cold the final deck
+counted 60.5971 against 60.5936 GHz and held +50 and -50 MHz at 1.76 and
+0.75 deg against 2.22 and 0.67 deg, range_mhz 50, in 3.20 CPU-minutes.
 
 ## 5 chain, not kept
 
