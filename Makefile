@@ -8,13 +8,14 @@ STEPS   ?= 0.25e-12,0.5e-12
 RECORDS := benches/records.toml
 CROSS   := ss_cold,ss_cold_bcs,ff_hot,ff_hot_wcs
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
+NETLISTS := $(patsubst layout/%.py,build/extracted/%.merged.spice,$(wildcard layout/*.py))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
 $(error PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT='$(PDK_ROOT)'): ganilo needs the IHP SG13G2 kit)
 endif
 
-.PHONY: help demo test sim layout timestep startup mismatch crossings clean
+.PHONY: help demo test sim layout netlists timestep startup mismatch crossings clean
 
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | column -t -s $$'\t'
@@ -23,7 +24,7 @@ demo: ## the chain bench at tt: prints the bits sent and decided
 	signoff sim signoff/ganilo.toml chain --corner tt
 	@grep -E '^bit [0-9]+:|^locked =|^bit_errors =|^p_mw =|lock flagged' build/signoff/ganilo.sim.chain/spec/chain/tt/run.log
 
-test: layout ## the whole sign-off as CI runs it, every configuration in signoff/
+test: layout netlists ## the whole sign-off as CI runs it, every configuration in signoff/
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 sim: ## one bench at one corner: make sim BENCH=lock [CORNER=ss_hot]
@@ -33,6 +34,12 @@ layout: $(LAYOUTS) ## draw build/gds/ from layout/*.py
 
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -r $<
+
+netlists: $(NETLISTS) ## signoff's extraction of each drawn block, its fingers merged (ganilo.toml simulates these)
+
+build/extracted/%.merged.spice: build/gds/%.gds spice/%.spice benches/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 benches/merge_fingers.py build/extracted/$*.spice $@ spice/$*.spice
 
 doc/%_layout.png: build/gds/%.gds doc/layout_png.py ## picture of a layout (doc/mixer_layout.png, doc/osc_core_layout.png)
 	$(KLAYOUT) -r doc/layout_png.py -rd gds=$< -rd png=$@

@@ -17,15 +17,22 @@ xq2   outn bn   e2   vss  npn13G2  Nx=3
 * of a -50 dBm burst at f0 + 25 MHz, tt (design notes, 21): grounded 16.0 dB;
 * 33 ohm with 133 fF 18.4, with 90 fF 18.9, with 60 fF 19.0 but slower lock;
 * 66 ohm with 90 fF 19.4, but its 0.1 V drop takes the replica's pmos out of
-* saturation at ss_cold.
+* saturation at ss_cold. With the resistive neutralisation and the drawn
+* core, the worse side at ss_hot reads 17.77 dB with 90 fF, 18.15 with 133
+* and 18.40 with 200 (lock, ss_hot).
 xre1  e1   vss  vss  rsil  w=2u l=8u            $ 33 ohm, 50 mV at 1.5 mA
 xre2  e2   vss  vss  rsil  w=2u l=8u
-xce   e1   e2   cap_cmim  w=7.6u l=7.6u         $ 90 fF, ~15 ohm a side at 60 GHz
+xce   e1   e2   cap_cmim  w=11.5u l=11.5u       $ 200 fF, ~7 ohm a side at 60 GHz
 
 * ---- neutralisation ---------------------------------------------------------
-* 7 fF ~ each device's Cbc: no tank loading at tt, less LO at the pins
-xcn1  outp bn   cap_cmim  w=2.1u l=2.1u
-xcn2  outn bp   cap_cmim  w=2.1u l=2.1u
+* The series rsil turns the neutralising current as the device's feedback
+* turns, and drifts with it over temperature and corner: the LO in phase at
+* the pins stays within ~1 per mil of the tank's, where a MIM alone (7 fF)
+* left the no-carrier offset moving 12 to 21 mV over the codes.
+xrn1  outp nn1  vss  rsil  w=1u l=7u            $ ~55 ohm: 0.2 rad at 60 GHz
+xrn2  outn nn2  vss  rsil  w=1u l=7u
+xcn1  nn1  bn   cap_cmim  w=1.83u l=1.83u       $ 5.3 fF
+xcn2  nn2  bp   cap_cmim  w=1.83u l=1.83u
 
 * ---- base bias from the replica ---------------------------------------------
 xrb1  bp   x    vss  rppd  w=1u l=7.5u          $ 2 kohm, > 20x the base at 60 GHz

@@ -7,8 +7,8 @@
 * code 0 at 58.81 GHz at ff_cold and code 255 at 63.17 GHz at ss_hot
 * (`signoff sim ... tune`, extracted). Q = 10 is the design's assumption for
 * a lumped spiral at 60 GHz.
-lp  ct  xp  66.9p
-rp  xp  tp  2.522      $ Q = 10 at 60 GHz: 2*pi*60e9*66.9e-12/10
-ln  ct  xn  66.9p
-rn  xn  tn  2.522      $ Q = 10 at 60 GHz
+lp  ct  xp  66.3p
+rp  xp  tp  2.500      $ Q = 10 at 60 GHz: 2*pi*60e9*66.3e-12/10
+ln  ct  xn  66.3p
+rn  xn  tn  2.500      $ Q = 10 at 60 GHz
 .ends tank_ind

@@ -420,3 +420,85 @@ whole top through the project's configuration.
     extracted). A 20% larger tail raised the loop gain by 8% at ss_hot but
     lowered code 0 by 0.4 GHz and moves the varactors' reference (stab on
     the schematic, not kept).
+51. **Extraction doubled the front end's time a point, and its fingers
+    read 3% low.** A scratch copy of the osc bench with osc_core and the
+    mixer extracted took 23.9 s of CPU time against 11.7 on their
+    schematics (tt, code 255). Cause: Magic extracts every finger as its
+    own transistor, 90 MOS in osc_core against 8 and 20 in the mixer, and
+    each is one more model evaluation a time point. Fix: `make netlists`
+    merges each set of parallel fingers (same nets, model, length) of
+    signoff's extraction into one instance with m, the finger count
+    (benches/merge_fingers.py), and ganilo.toml simulates that netlist:
+    64.920 GHz against 64.888 in 14.9 s against 28.7 s (plain ngspice on
+    the same run's deck, one thread), and `signoff sim ... tune --corner
+    tt` gives f_code0 57.81 against 57.79 GHz, f_code255 64.91 against
+    64.89, span16 525.0 against 525.4 MHz. Merged as ng fingers in place of
+    m, the same netlist gives 67.44 GHz: the kit's model divides the gate
+    fringe capacitance cfrw by ng, so an ng-finger device carries less gate
+    capacitance than ng single fingers, and varactors written with ng alone
+    account for 2.1 GHz of it (65.33 GHz with the varactors as m and the
+    rest as ng). The drawn varactors are multi-finger PCells; which view
+    silicon follows is not known here, and the band's 0.3% margins are
+    far smaller than that 3% (signoff/pending, extraction_fingers).
+52. **The no-carrier offset over the codes comes from the injector's
+    feedback (three attempts).** The baseband offset rises with code,
+    50.6 to 62.2 mV at tt (tune, schematic, before note 50); the mixer's
+    RF side on ideal quiet sources gives under 1e-7 mV, and the mixer on
+    its own ports about 0. The injector's Cbc carries the LO back to its
+    bases and the 296 fF input coupling passes it to the pins: the LO in
+    phase between the pins is -3.4 to -4.5 mV against 709 to 811 mV on the
+    tank, and bbo is about -15 times it (scratch transients, every
+    corner). The 7 fF neutralisation over-corrects at every corner and a
+    plain MIM cannot follow the npn13G2's feedback over the corners (6.0
+    to 6.7 fF to null it). Attempts: (1) 6.4 fF MIM: 0.59 mV at tt but
+    6.94 at ss_hot and 7.27 at ff_cold; (2) 5.3 fF in series with ~55 ohm
+    of rsil, whose phase and temperature drift follow the device's
+    feedback: 0.85 / 1.15 / 0.59 / 2.40 mV at tt / ss_cold / ss_hot /
+    ff_cold, gain 19.18 dB or more, range, flat, dcop and bbamp_bw
+    unchanged, but loop gain 7 to 9% lower (1.45 at ss_hot); (3) attempt
+    2 with a 36% larger tail: loop gain back, but f_code255 62.48 GHz at
+    ss_hot (`signoff sim` of tune, lock, range, flat, stab, dcop from
+    scratch copies, schematic). Cause of the loop-gain cost: the
+    over-neutralisation's in-phase feedback gave the tank negative
+    conductance. Kept: attempt 2, since an offset that moves by more than
+    the 12 mV threshold during a sweep reads as a carrier; the start-up
+    loop gain stays below 2 (signoff/pending). Figures on the re-centred,
+    extracted band: note 53.
+53. **The resistive neutralisation cost 0.5 dB of gain at ss_hot.** With
+    attempt 2 of note 52 on the re-centred, extracted band, gain read
+    17.77 dB at ss_hot on the -25 MHz side against 20.02 on the other
+    (lock, ss_hot), and the band moved 0.3 GHz down (f_code255 62.95 GHz
+    at ss_hot, tune). Cause: the injected current's phase moved, so the
+    two sides of the locked phase are further apart (a static offset of
+    about 15 degrees). Fix: the injector's emitter capacitor 200 fF in
+    place of 90 (133 fF gave 18.15 dB, 170 fF 18.31, 60 fF 17.35), and the
+    tank 66.3 pH a half: `signoff sim signoff/ganilo.toml` tune, lock,
+    flat, stab and dcop at the four corners (extracted) give f_code0 57.65
+    GHz at tt and 58.67 at ff_cold, f_code255 65.06 at tt and 63.21 at
+    ss_hot, span16 up to 638 MHz, lo_offset_sweep 0.60 / 1.18 / 0.41 / 0.45
+    mV at tt / ss_cold / ss_hot / ff_cold, gain 19.45 / 19.71 / 18.40 /
+    18.95 dB, flat50 down to -0.31 dB, flat30 up to 0.44, hbt_vbc 395 mV or
+    more, mos_sat 19.3 mV or more; the start-up loop gain at code 0 1.70 /
+    1.39 / 1.19 / 2.37 (pending).
+54. **The chain decides every bit at every corner (closes note 31).** The
+    chain bench gives 0 wrong bits at tt, ss_cold, ss_hot and ff_cold, with
+    the lock flag set and 10.41 mW at tt (`signoff sim signoff/ganilo.toml
+    chain`, the four corners, extracted), against 2 wrong bits at tt and
+    ss_cold before notes 50 to 53, while the locking range is still 50
+    MHz at every corner (range). So note 31's cause was not the range
+    alone: the no-carrier baseband, which moved 12 to 21 mV with the LO
+    and now moves under 1.2 mV, reads here as the likelier one, though no
+    run separates the two.
+55. **The slicer row misses at ss_hot with the drawn core (open).** 2 of
+    10 mismatch samples decide wrong at ss_hot (`signoff sim
+    signoff/ganilo.toml slicer --corner ss_hot`, extracted): in sample 8 a
+    '1' of the -50 dBm burst reads 0 for four clocks and 1 again, and the
+    coupled inputs move by up to 11 mV a side when the oscillator starts.
+    The same run on copies gave 10 of 10 missing samples with the old
+    neutralisation and the tank at 66.9 pH, and 5 and 8 with the emitter
+    capacitor at 90 and 133 fF; all 40 samples passed on the schematic
+    before note 50 (CI run of 556dbde). Cause, not confirmed: the
+    re-centred tank's lower impedance took about 1.3 dB of gain at ss_hot
+    (18.40 dB against 19.75) and some of the locking margin at 25 MHz, so a
+    mismatch sample's '1' no longer clears the 12 mV threshold throughout.
+    Fix: none yet; in signoff/pending.
