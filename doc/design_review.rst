@@ -15,9 +15,9 @@ specification fails or cannot be shown, *medium* where an own row or a
 budget of the plan fails, *low* where only a record or a document is
 missing.
 
-"CI run" is ``.ci/run`` on a clean clone of commit 556dbde (2026-12-23,
-``signoff run`` on every configuration, four corners); README section 3
-gives its figures. "sim" names a ``signoff sim`` run of one bench at one corner on
+"CI run" is ``.ci/run`` on a clean clone of commit be89a4c (2026-12-23,
+``signoff run`` on every configuration, four corners, osc_core and the
+mixer extracted in every bench); README section 3 gives its figures. "sim" names a ``signoff sim`` run of one bench at one corner on
 the same sources.
 
 2 Review of the plan
@@ -55,16 +55,19 @@ The table below holds R1–R9.
      - high
      - MIM coupling at the slicer (τ ≥ 100 µs), threshold a third of the
        '1', slicer σ ≤ 1.6 mV
-     - locked ``slicer`` row, 10 samples at every corner; own rows
-       ``slicer_tau`` (248 µs at tt, sim) and ``slicer_sigma`` (1.52 mV at
-       tt, 1.26 at ss_cold, doc/records/slicer_offset.md); ``make
-       mismatch``: 1.40 mV over 200 samples at tt (doc/records/mismatch.md)
+     - locked ``slicer`` row, 10 samples at every corner: 0 wrong
+       decisions at tt, ss_cold and ff_cold, 2 of 10 samples wrong at
+       ss_hot with the drawn core (CI run; pending, design notes 55); own
+       rows ``slicer_tau`` (248 µs at tt) and ``slicer_sigma`` (1.5999 mV
+       at tt, 1.41 at ss_cold, CI run); ``make mismatch``: 1.48 mV over 200
+       samples at tt (doc/records/mismatch.md)
    * - R4
      - the gain benches divided by the IP's own LO leakage
      - medium
      - divide by the source's open-circuit peak V̂_src
      - ``lock`` and ``flat`` print ``vsrc_mv``, ``pin_mv``, ``leak_mv``:
-       leakage 17.2 mV at tt against V̂_src 2.83 mV (sim)
+       leakage 1.93 mV at tt against V̂_src 2.83 mV with the resistive
+       neutralisation (sim of lock, tt; 17.2 mV before, design notes 52)
    * - R5
      - the sweep stops at the edge of the locking range or on a beat note
      - high
@@ -78,7 +81,8 @@ The table below holds R1–R9.
      - ``range``, own row ``lock_range``: 110 MHz held at no corner, 50 MHz
        held as the lower bound (CI run); open, six attempts in design
        notes 32, 38, 43 and 47 (the last two reached 110 MHz but lost the
-       gain or multiplied the no-carrier offset)
+       gain or multiplied the no-carrier offset); the slicer row's miss at
+       ss_hot looks like a sample that locks slowly at 25 MHz (notes 55)
    * - R7
      - the DAC's switch tree was off at mid-scale at ss_cold
      - high
@@ -95,8 +99,9 @@ The table below holds R1–R9.
      - no tuning margin at code 255
      - high
      - typical f(255) ≥ 65.0 GHz, f(0) ≤ 57.8 GHz, ≥ 3 staggered banks
-     - ``tune``: f(0) 57.75 GHz, f(255) 65.67 GHz, steepest 16 codes
-       577 MHz at tt (sim); corners in README section 3
+     - ``tune``, extracted: f(0) 57.65 GHz and f(255) 65.06 GHz at tt,
+       f(0) 58.67 at ff_cold and f(255) 63.21 at ss_hot, steepest 16 codes
+       638 MHz (CI run): 0.2 to 0.3 GHz of margin at the worst corners
 
 3 Second review of the plan
 ===========================
@@ -126,9 +131,12 @@ The table below holds the five cases.
    * - 3
      - the no-carrier baseband changes with code and reaches the slicer
      - high
-     - no fix yet
-     - ``tune``, own row ``lo_offset_sweep`` ≤ 3 mV: 11.2 mV at tt (sim),
-       open in signoff/pending
+     - the injector's neutralisation through a resistor whose phase and
+       drift follow the npn13G2's feedback nulls the LO in phase at the
+       pins (design notes 52)
+     - ``tune``, own row ``lo_offset_sweep`` ≤ 3 mV: 0.60 mV at tt, 1.18 at
+       ss_cold, 0.41 at ss_hot, 0.45 at ff_cold (CI run); not yet run with
+       mismatch (signoff/pending, mismatch_record)
    * - 4
      - a burst that starts inside the locking range settles off-centre
      - high
@@ -168,9 +176,12 @@ The table below holds R10–R15.
      - start-up loop gain below 2 at ss_hot
      - medium
      - none yet: the attempts on the locking range each broke another row
-       or gave no gain (design notes 32, 38, 43 and 47)
-     - ``stab``, own row ``osc_loop_gain`` at codes 0, 128, 255: 2.30 at
-       tt, 1.87 at ss_cold, 1.60 at ss_hot, 3.20 at ff_cold (CI run)
+       or gave no gain (design notes 32, 38, 43 and 47); the band
+       re-centred for the drawn core and the neutralisation that nulls the
+       no-carrier offset took more of it (design notes 50, 52, 53)
+     - ``stab``, own row ``osc_loop_gain`` at codes 0, 128, 255, extracted:
+       1.70 at tt, 1.39 at ss_cold, 1.19 at ss_hot, 2.37 at ff_cold (CI
+       run); the core starts at every corner and code in every transient
    * - R12
      - the slicer was a double-tail latch with σ ≈ 3.7 mV
      - high
@@ -179,19 +190,20 @@ The table below holds R10–R15.
      - own row ``slicer_sigma``: 1.5999 mV at tt and 1.41 mV at ss_cold
        over 30 samples (CI run), 1.48 mV over 200 at tt before the
        preamplifier's 1 µm loads (doc/records/mismatch.md; design notes 46
-       and 48); locked ``slicer`` row: 0 wrong decisions in all 40 samples
-       (CI run)
+       and 48); locked ``slicer`` row: 2 of 10 samples wrong at ss_hot
+       with the drawn core, 0 in the other 30 (CI run; design notes 55)
    * - R13
      - the sign-off took 680 CPU-minutes
      - high
      - the receiver level without the DAC, one 0.5 ps step, fewer and
        shorter runs (design notes 27)
-     - CI's CPU time (README section 4): 220 CPU-minutes and 1819 s of
+     - CI's CPU time (README section 4): 168.6 CPU-minutes and 1443 s of
        wall time for the three configurations, against 200 and 1800 s (CI
-       run; 207 and 1746 s the run before, 194 and 1618 s the run of
-       0496a1d); open. The front end without the slicer's latch,
-       the clock held where no decision is read, and the range search
-       that stops once 110 MHz has failed (design notes 39 and 40)
+       run), with both drawn blocks extracted; 220 and 1819 s in the run
+       of 556dbde. One thread a run, the extraction's fingers merged, the
+       front end without the slicer's latch, the clock held where no
+       decision is read, shorter lock and range runs (design notes 39, 40,
+       49, 51 and 57); the model and the logic are still to come
    * - R14
      - bench elements acted on IP nodes
      - medium
@@ -241,11 +253,15 @@ The table below holds R16–R20.
      - no allowance for the drawn core's tank wiring
      - high
      - typical f(255) ≥ 66.1 GHz
-     - osc_core drawn (layout/osc_core.py, DRC 0, LVS match): the
-       ``osc`` bench with the core extracted gives 61.26 GHz at tt and
-       59.57 at ss_hot against 65.68 and 63.78 on the schematic, so the
-       drawn core costs 4.2 to 4.6 GHz, not the 1 GHz allowed; no tank
-       inductor alone re-centres the band (design notes 41 and 44); open
+     - osc_core drawn (layout/osc_core.py, DRC 0, LVS match), the band
+       re-centred for it with larger bank MIMs, closer taps and a 66.3 pH
+       tank (design notes 50 and 53): the ``osc`` bench gives 64.19 GHz at
+       ss_hot, and every bench of ganilo.toml runs both drawn blocks
+       extracted (README section 3; CI run). The drawn varactors modelled
+       as ng fingers run 3% higher than signoff's extraction gives them
+       (design notes 51; signoff/pending, extraction_fingers); the mixer's
+       own row, with the core as its schematic, misses at tt and ff_cold
+       (design notes 58)
    * - R20
      - the start-up fix shrinks the locking range
      - high

@@ -26,13 +26,12 @@ all-ones preamble.
 Every block is hand-written SPICE on the kit, run at four corners by the
 project's sign-off. The DAC is a resistor string and the slicer a
 StrongARM, no bench element touches the IP's nodes, and the mixer and the
-oscillator core are drawn, clean in DRC and matching in LVS. The locking
-range, the oscillator's start-up margin at the slow corners, the LO
-self-mixing offset against code, the drawn core's frequency (4.2 to
-4.6 GHz below its schematic) and the CPU budget are still open; the sweep
-logic, the model and the datasheet come later. `signoff/pending` lists
-each with its reason, and `doc/design_review.rst` maps every review fault
-to its test.
+oscillator core are drawn, clean in DRC and matching in LVS; every bench of
+`signoff/ganilo.toml` simulates both drawn blocks as extracted. The locking
+range, the oscillator's start-up margin, the slicer row at ss_hot with the
+drawn core, and the CPU budget are still open; the sweep logic, the model
+and the datasheet come later. `signoff/pending` lists each with its reason,
+and `doc/design_review.rst` maps every review fault to its test.
 
 ## 2 Use
 
@@ -44,10 +43,11 @@ signed off; `SIGNOFF OPEN` means that everything that failed stands in
 
 | target | what it does |
 |---|---|
-| `make test` | the whole sign-off as CI runs it: the layouts, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the whole sign-off as CI runs it: the layouts and their netlists, then `signoff run` on every configuration in `signoff/` |
 | `make demo` | the chain bench at tt: prints the bits sent and decided |
 | `make sim BENCH=lock CORNER=ss_hot` | one bench at one corner while designing |
 | `make layout` | draws `build/gds/` from `layout/*.py` |
+| `make netlists` | signoff's extraction of each drawn block, its parallel fingers merged (`build/extracted/*.merged.spice`, which `ganilo.toml` simulates) |
 | `make timestep BENCH=...` | convergence of a bench in tmax and reltol at tt |
 | `make startup CORNER=...` | frequency settling after start-up |
 | `make mismatch` | slicer offset over 200 samples at tt |
@@ -59,43 +59,44 @@ time, each bench's CPU-minutes and `signoff/pending`.
 ## 3 Results
 
 The table gives every row at every corner from the last whole run, `.ci/run`
-on a clean clone of commit 556dbde (2026-12-23, empty HOME; `signoff run` on
+on a clean clone of commit be89a4c (2026-12-23, empty HOME; `signoff run` on
 every configuration, four corners, the slicer row with 10 mismatch samples
-at each). For a row with a minimum the least value at each corner is given,
-with a maximum the greatest. "pending" means that the row stands in
-`signoff/pending` with its reason. With the pending list of the commit after
-it, which drops the slicer's two rows that this run met, that run ends
-SIGNOFF OPEN for ganilo and osc_core; it ended SIGNOFF PASS for the mixer. Every row below holds on the
-schematic; the extracted blocks' rows follow the table.
+at each). Every bench of `ganilo.toml` simulates osc_core and the mixer
+extracted (their fingers merged, section 7), the other blocks as
+schematics. For a row with a minimum the least value at each corner is
+given, with a maximum the greatest. "pending" means that the row stands in
+`signoff/pending` with its reason. The run ended SIGNOFF OPEN for ganilo,
+SIGNOFF PASS for osc_core and SIGNOFF FAIL for the mixer, whose missed
+row the next commit lists in `signoff/pending`.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
-| f_code0 | ≤ 59 | GHz | 57.75 | 57.08 | 56.44 | 58.70 | met |
-| f_code255 | ≥ 63 | GHz | 65.66 | 64.89 | 63.72 | 67.16 | met |
-| span16 | ≤ 800 | MHz | 579 | 579 | 538 | 619 | met |
-| lock25 | ≤ 20 | ns | 4.46 | 4.50 | 3.58 | 3.77 | met |
-| lock40 | ≤ 40 | ns | 4.98 | 5.09 | 4.28 | 4.05 | met |
-| gain | ≥ 18 | dB | 19.77 | 20.60 | 19.81 | 19.75 | met |
-| flat50 | ±1 | dB | −0.15 | −0.30 | −0.21 | −0.09 | met |
-| flat30 | ±1 | dB | −0.04 | 0.01 | −0.17 | 0.19 | met |
-| slicer | ≤ 0 | decisions | 0 | 0 | 0 | 0 | met, 40 samples |
-| power | ≤ 16 | mW | 10.45 | — | — | — | met |
-| function | ≤ 0 | bits | 2 | 2 | 0 | 0 | pending |
-| function_tt | ≤ 0 | bits | 2 | — | — | — | pending |
+| f_code0 | ≤ 59 | GHz | 57.65 | 56.44 | 56.06 | 58.67 | met, extracted |
+| f_code255 | ≥ 63 | GHz | 65.06 | 64.31 | 63.21 | 66.26 | met, extracted |
+| span16 | ≤ 800 | MHz | 563 | 638 | 572 | 567 | met, extracted |
+| lock25 | ≤ 20 | ns | 4.19 | 2.47 | 2.01 | 3.74 | met, extracted |
+| lock40 | ≤ 40 | ns | 4.68 | 2.90 | 2.49 | 3.99 | met, extracted |
+| gain | ≥ 18 | dB | 19.45 | 19.71 | 18.40 | 18.95 | met, extracted |
+| flat50 | ±1 | dB | −0.18 | −0.23 | −0.31 | −0.09 | met |
+| flat30 | ±1 | dB | −0.01 | 0.44 | 0.25 | 0.14 | met |
+| slicer | ≤ 0 | decisions | 0 | 0 | 2 | 0 | pending (2 of 10 samples at ss_hot) |
+| power | ≤ 16 | mW | 10.41 | — | — | — | met |
+| function | ≤ 0 | bits | 0 | 0 | 0 | 0 | met |
+| function_tt | ≤ 0 | bits | 0 | — | — | — | met |
 | lock_flag | ≥ 1 | flag | 1 | 1 | 1 | 1 | met |
-| stability_dm | ≥ 45 | degrees | 103 | 98 | 109 | 100 | met |
+| stability_dm | ≥ 45 | degrees | 103 | 98 | 110 | 100 | met |
 | stability_cm | ≥ 45 | degrees | 110 | 109 | 117 | 107 | met |
 | acquisition, model_gain, logic_bench, logic_reset, flow_drc, setup/hold | | | | | | | pending: no bench yet |
-| cover57 (stretch) | ≤ 57 | GHz | 57.75 | 57.08 | 56.44 | 58.70 | missed |
-| cover64 (stretch) | ≥ 64 | GHz | 65.66 | 64.89 | 63.72 | 67.16 | missed at ss_hot |
-| rate1g (stretch) | ≤ 0 | bits | 16 | 17 | 15 | 15 | missed |
+| cover57 (stretch) | ≤ 57 | GHz | 57.65 | 56.44 | 56.06 | 58.67 | missed |
+| cover64 (stretch) | ≥ 64 | GHz | 65.06 | 64.31 | 63.21 | 66.26 | missed at ss_hot |
+| rate1g (stretch) | ≤ 0 | bits | 15 | 16 | 16 | 15 | missed |
 | lock_range | ≥ 110 | MHz | 50 | 50 | 50 | 50 | pending (110 not held; 50 is the lower bound) |
-| osc_loop_gain | ≥ 2 | | 2.30 | 1.87 | 1.60 | 3.20 | pending |
+| osc_loop_gain | ≥ 2 | | 1.70 | 1.39 | 1.19 | 2.37 | pending |
 | bbamp_bw | ≥ 300 | MHz | 344 | 337 | 325 | 369 | met |
 | slicer_tau | ≥ 100 | µs | 248 | 178 | 313 | 198 | met |
 | slicer_sigma | ≤ 1.6 | mV | 1.60 | 1.41 | — | — | met, 30 samples (1.5999 at tt) |
-| lo_offset_sweep | ≤ 3 | mV | 11.6 | 12.8 | 2.8 | 20.8 | pending |
-| hbt_vbc | ≥ 0 | mV | 398 | 399 | 407 | 393 | met |
+| lo_offset_sweep | ≤ 3 | mV | 0.60 | 1.18 | 0.41 | 0.45 | met |
+| hbt_vbc | ≥ 0 | mV | 399 | 400 | 408 | 395 | met |
 | mos_sat | ≥ 0 | mV | 102 | 19.3 | 40.9 | 123 | met |
 | dac_lsb | ≤ 8 | ns | 6.20 | 6.93 | 7.09 | 5.45 | met |
 | dac_3lsb | ≤ 8 | ns | 6.42 | 7.26 | 7.20 | 5.92 | met |
@@ -105,45 +106,45 @@ schematic; the extracted blocks' rows follow the table.
 | dac_current | ≤ 50 | µA | 40.2 | 33.1 | 32.5 | 49.6 | met |
 
 The drawn blocks' own configurations gave the figures below in the same run,
-each with its block extracted and its neighbours as schematics.
+each with its block as signoff extracts it and its neighbours as schematics.
 
 | configuration | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
-| mixer | gain (conv) | ≥ 18 dB | 19.72 | 20.52 | 19.60 | 19.56 | met; DRC 0, LVS match |
-| osc_core | f_code255 (osc) | ≥ 63 GHz | 61.26 | 60.60 | 59.57 | 62.59 | pending; DRC 0, LVS match |
+| mixer | gain (conv) | ≥ 18 dB | 17.97 | 19.80 | 18.33 | 17.46 | pending: mid code puts the schematic core above the band; DRC 0, LVS match |
+| osc_core | f_code255 (osc) | ≥ 63 GHz | 66.05 | 65.28 | 64.19 | 67.22 | met; DRC 0, LVS match |
 
 ## 4 Benches and CPU time
 
-Every 60 GHz transient runs at tmax 0.5 ps (doc/records/timestep.md). The
-table gives each bench's CPU-minutes at each corner in the same run, read
-as the wall time of each run (`benches/cpu_minutes.py`) with at most eight
-runs at a time on 8 cores; their sum, 219.6, agrees with the 219.9
-CPU-minutes that `times` gave for the whole `make test`.
+Every 60 GHz transient runs at tmax 0.5 ps (doc/records/timestep.md), and
+every ngspice run has one thread. The table gives each bench's CPU-minutes
+at each corner in the same run, read as the wall time of each run
+(`benches/cpu_minutes.py`) with at most eight runs at a time on 8 cores;
+their sum, 169.2, agrees with the 168.6 CPU-minutes that `times` gave for
+the whole `make test`. The record doc/records/cpu.md compares the shortened
+benches with the ones before.
 
 | bench | level | runs of the deck | tt | ss_cold | ss_hot | ff_cold | total |
 |---|---|---|---|---|---|---|---|
-| tune | DAC and front end | a DC sweep of 256 codes, 9 codes of 5 ns | 4.5 | 4.5 | 3.8 | 5.4 | 18.2 |
-| lock | front end | f0 11 ns, 4 bursts of 26 ns, fewer once decided | 5.0 | 5.2 | 4.5 | 5.8 | 20.5 |
-| range | front end | f0, 2 bursts of 30 ns a side while 110 MHz fails | 4.8 | 5.1 | 4.2 | 5.4 | 19.5 |
-| flat | front end | f0 11 ns, 1 burst of 32 ns at three levels | 2.0 | 2.1 | 1.7 | 2.2 | 8.0 |
-| slicer | receiver | 10 samples of f0 7 ns and a burst of 23 ns | 15.5 | 17.4 | 13.6 | 19.5 | 66.0 |
-| chain | top | f0 8 ns, a burst of 99 ns | 9.8 | 10.0 | 8.4 | 10.8 | 39.0 |
-| data | receiver | f0 8 ns, a burst of 91 ns | 5.0 | 5.5 | 4.5 | 5.9 | 20.8 |
-| slicer_offset | slicer | 30 samples | 3.8 | 4.2 | | | 8.0 |
-| dac | DAC | 1 transient, 256 operating points (10 samples at tt) | 5.2 | 0.5 | 0.6 | 0.4 | 6.7 |
+| tune | DAC and front end | a DC sweep of 256 codes, 9 codes of 5 ns | 3.5 | 3.0 | 2.9 | 4.2 | 13.7 |
+| lock | front end | f0 11 ns, bursts of 14 ns, longer only when undecided | 3.1 | 2.9 | 2.7 | 4.1 | 12.8 |
+| range | front end | f0 inside the first burst, bursts of 30 ns a side while 110 MHz fails | 2.7 | 2.9 | 2.7 | 3.4 | 11.8 |
+| flat | front end | f0 11 ns, 1 burst of 32 ns at three levels | 1.5 | 1.4 | 1.3 | 2.0 | 6.3 |
+| slicer | receiver | 10 samples of f0 7 ns and a burst of 22 ns | 13.0 | 12.4 | 11.3 | 16.0 | 52.7 |
+| chain | top | f0 8 ns, a burst of 99 ns | 7.7 | 7.3 | 6.7 | 9.7 | 31.4 |
+| data | receiver | f0 8 ns, a burst of 91 ns | 4.1 | 3.9 | 3.7 | 5.5 | 17.2 |
+| slicer_offset | slicer | 30 samples | 3.3 | 3.3 | | | 6.6 |
+| dac | DAC | 1 transient, 256 operating points (10 samples at tt) | 4.3 | 0.4 | 0.4 | 0.4 | 5.5 |
 | stab, dcop | receiver | AC and operating point | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
 | stab (fault) | receiver | the planted fault's copy | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
-| conv (mixer) | front end, mixer extracted | f0, 2 bursts | 2.7 | 2.8 | 2.4 | 3.2 | 11.1 |
-| osc (osc_core) | front end, core extracted | 1 transient of 5 ns | 0.3 | 0.4 | 0.3 | 0.4 | 1.5 |
+| conv (mixer) | front end, mixer extracted | f0, 2 bursts | 2.4 | 2.1 | 2.1 | 3.0 | 9.6 |
+| osc (osc_core) | front end, core extracted | 1 transient of 5 ns | 0.3 | 0.3 | 0.3 | 0.4 | 1.4 |
 
-`make test` took 1819 s of wall time on 8 cores and 220 CPU-minutes,
-against 1800 s and 200 CPU-minutes (design review R13). The run of the
-next commit, 0496a1d, whose benches are the same, took 1618 s and 194
-CPU-minutes and ended SIGNOFF OPEN, PASS and OPEN for the three
-configurations. The budget therefore holds in one of the two runs and stays
-in signoff/pending. The run of the commit before
-the slicer's 1 µm loads (design notes, 48) took 1746 s and 207
-CPU-minutes. The slicer's 40 samples are the largest part.
+`make test` took 1443 s of wall time on 8 cores and 168.6 CPU-minutes,
+against 1800 s and 200 CPU-minutes (design review R13), with both drawn
+blocks extracted in every bench of `ganilo.toml`. The run of 556dbde,
+before the single thread, the merged fingers and the shorter benches,
+took 1819 s and 220 CPU-minutes with the schematics. The slicer's 40
+samples are the largest part.
 
 The two planted faults are listed below. The sign-off applies each patch
 to a copy of the project and requires the named check to fail there.
@@ -207,10 +208,15 @@ The folders are listed below.
 - **The slicer** has a static preamplifier ahead of each input pair
   (σ 1.52 mV at tt), and the DAC's fine steps rely on matching (design
   notes, 33 and 34).
-- **The drawn blocks** are judged in their own configurations;
-  `ganilo.toml` still simulates their schematics, since the extracted mixer
-  lowers f0 by about 1 GHz and the extracted core by 4.2 to 4.6 GHz
-  (design notes, 41 and 44; signoff/pending).
+- **The drawn blocks** are simulated in `ganilo.toml` from signoff's
+  extraction with each set of parallel fingers merged into one instance of
+  multiplicity m (`make netlists`, `benches/merge_fingers.py`): the same
+  single-finger devices at half the time a point, within 0.05% in
+  frequency (design notes, 51). Their own configurations simulate
+  signoff's extraction as it is. The kit's model gives a multi-finger
+  device less gate capacitance than as many single fingers, so the drawn
+  varactors would run 3% higher as ng fingers (signoff/pending,
+  extraction_fingers).
 - **The oscillator pair** is mirrored about the axis, not common-centroid:
   with one Nx = 1 device a side no centroid can be shared.
 

@@ -497,8 +497,48 @@ whole top through the project's configuration.
     The same run on copies gave 10 of 10 missing samples with the old
     neutralisation and the tank at 66.9 pH, and 5 and 8 with the emitter
     capacitor at 90 and 133 fF; all 40 samples passed on the schematic
-    before note 50 (CI run of 556dbde). Cause, not confirmed: the
-    re-centred tank's lower impedance took about 1.3 dB of gain at ss_hot
-    (18.40 dB against 19.75) and some of the locking margin at 25 MHz, so a
-    mismatch sample's '1' no longer clears the 12 mV threshold throughout.
-    Fix: none yet; in signoff/pending.
+    before note 50 (CI run of 556dbde). With the clock running from t = 0
+    the same sample reads 0 until 16.5 ns, 10 ns into the burst, and 1
+    from there on (scratch rerun of the sample's deck), so the '1' comes
+    late rather than the latch waking wrong: the sample pulls in slowly at
+    25 MHz from its f0, as near the edge of its locking range. Cause, not
+    confirmed: the re-centred tank's lower impedance took about 1.3 dB of
+    gain at ss_hot (18.40 dB against 19.75) and margin from a locking
+    range already short of design review R6. Fix: none yet; in
+    signoff/pending with the locking range.
+56. **make timestep's reltol runs varied nothing.** A scratch copy of a
+    deck run with `--at rtol=1e-3` took the same 68,147 iterations as with
+    1e-4. Cause: each deck sets `option reltol` before its `alterparam` and
+    `reset`, and the reset reloads the header's `.option reltol=1e-4`.
+    Fix: none yet; the record says so (doc/records/timestep.md, section 6)
+    and signoff/pending lists it under timestep_record.
+57. **Shorter benches (budget).** lock's first burst runs 14 ns in place of
+    20 (3.49 against 4.06 CPU-minutes at tt; lock25 4.56 against 4.46 ns,
+    gain 19.72 against 19.78 dB); range counts f0 inside its first burst
+    and stops a burst whose hold is already broken (3.08 against 4.59,
+    range_mhz 50 at every corner with the same outcome for every burst);
+    the slicer's burst run stops just after its last read decision, with
+    the same decisions in all 10 samples at tt and ss_cold (records: CPU
+    time of the benches, schematic, before note 50). Not kept: tune and
+    chain with the DAC replaced by its measured output resistance and
+    capacitance (tune 2.59 against 3.85 CPU-minutes, but lo_offset_sweep
+    10% lower at ss_hot; chain 5.05 against 8.87, but 0 wrong bits against
+    2 and a lock flag 1 ns earlier), since vtune settles differently
+    behind the string than behind a resistance and capacitance.
+58. **The mixer's own row misses at tt and ff_cold.** conv gives 17.97 dB
+    at tt and 17.46 at ff_cold against 18 (CI run of be89a4c; 19.80 at
+    ss_cold, 18.33 at ss_hot). Cause: conv carries osc_core as its
+    schematic, which runs 4% above the drawn core now that the band is
+    centred for the drawn one, so mid code puts f0 at 65.2 GHz at tt and
+    66.7 at ff_cold, above the band. At code 0 (f0 60.2 to 61.2 GHz) tt and
+    ff_cold give 21.0 and 21.4 dB but ss_hot 17.67, and code 32 17.47 at
+    ss_hot (`signoff sim signoff/mixer.toml conv --at` on a scratch
+    parameter, not kept): no one code holds the row at every corner with
+    the schematic core, while the drawn top holds 18.40 to 19.71 dB at mid
+    code (ganilo, lock). Fix: none yet; the gain at ss_hot lost with the
+    re-centred tank (notes 50, 55) is the common cause.
+59. **The sign-off within its budget.** `make test` took 1443 s of wall
+    time and 168.6 CPU-minutes (bash `times`) on 8 cores in the CI run of
+    be89a4c, against 1819 s and 220 before, with both drawn blocks now
+    extracted in every bench: one thread a run (note 49), the fingers
+    merged (note 51) and the shorter benches (note 57).
