@@ -67,7 +67,9 @@ schematics. For a row with a minimum the least value at each corner is
 given, with a maximum the greatest. "pending" means that the row stands in
 `signoff/pending` with its reason. The run ended SIGNOFF OPEN for ganilo,
 SIGNOFF PASS for osc_core and SIGNOFF FAIL for the mixer, whose missed
-row the next commit lists in `signoff/pending`.
+row the next commit, 18b5679, lists in `signoff/pending`; `.ci/run` on
+that commit exited 0 with SIGNOFF OPEN for ganilo and the mixer and
+SIGNOFF PASS for osc_core, with the same rows missed.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
@@ -141,7 +143,8 @@ benches with the ones before.
 
 `make test` took 1443 s of wall time on 8 cores and 168.6 CPU-minutes,
 against 1800 s and 200 CPU-minutes (design review R13), with both drawn
-blocks extracted in every bench of `ganilo.toml`. The run of 556dbde,
+blocks extracted in every bench of `ganilo.toml`; the run of 18b5679 took
+1489 s and 174.4 CPU-minutes. The run of 556dbde,
 before the single thread, the merged fingers and the shorter benches,
 took 1819 s and 220 CPU-minutes with the schematics. The slicer's 40
 samples are the largest part.

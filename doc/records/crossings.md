@@ -52,6 +52,10 @@ CPU-minutes of each bench from its run folders (`benches/cpu_minutes.py`).
 
 ## 2 Results
 
+Sections 2 to 5 were run on the schematics, before the band was re-centred
+for the drawn core (design notes, 50). Section 6 gives the same runs on
+commit 18b5679, with osc_core and the mixer extracted.
+
 Each table gives a bench's figures at the four corners against their
 limits. A row with a minimum shows the least value of the run, a row with a
 maximum the greatest. Misses are in bold.
@@ -211,3 +215,67 @@ burst) were not run at the crossing corners, nor was tune at ss_cold and
 ff_hot. The DAC's monotonicity was not run with mismatch. Every figure here
 is on the schematics. The rows that name the extracted core hold on the
 schematic until the core is drawn.
+
+## 6 The re-centred band with the drawn core (commit 18b5679)
+
+`make crossings` and the tune run of section 4 were run again on commit
+18b5679, whose configuration simulates osc_core and the mixer extracted
+(their fingers merged, `make netlists`) and every other block as its
+schematic. `make crossings` took 20.4 CPU-minutes (user and system time of
+the make) and 622 s of wall time; the tune run 7.3 CPU-minutes (4.0 at
+ss_cold_bcs, 3.3 at ff_hot_wcs) and 242 s. The table gives each bench's
+CPU-minutes from its run folders.
+
+| bench | ss_cold | ss_cold_bcs | ff_hot | ff_hot_wcs | total |
+|---|---|---|---|---|---|
+| lock | 3.0 | 3.9 | 3.5 | 3.0 | 13.5 |
+| dac | 0.5 | 0.5 | 0.4 | 0.4 | 1.8 |
+| stab, dcop | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
+| slicer_offset | 1.3 | 1.2 | 1.2 | 1.2 | 4.9 |
+| tune | | 4.0 | | 3.3 | 7.3 |
+
+The table below gives the figures against their limits. Misses are in
+bold; the DAC's rows are those of section 2's third table within 0.01.
+
+| row | limit | ss_cold | ss_cold_bcs | ff_hot | ff_hot_wcs |
+|---|---|---|---|---|---|
+| hbt_vbc (mV) | >= 0 | 399.9 | 395.8 | 397.5 | 409.3 |
+| mos_sat (mV) | >= 0 | 19.3 | 48.5 | 52.9 | 30.6 |
+| stability_dm (degrees) | >= 45 | 98.3 | 100.4 | 117.8 | 113.6 |
+| stability_cm (degrees) | >= 45 | 109.3 | 112.0 | 118.9 | 114.6 |
+| bbamp_bw (MHz) | >= 300 | 336.9 | 348.7 | 349.4 | 336.5 |
+| slicer_tau (us) | >= 100 | 178.2 | 102.8 | 207.0 | 310.9 |
+| osc_loop_gain, code 0 | >= 2 | **1.39** | 2.13 | **1.85** | **1.20** |
+| osc_loop_gain, code 128 | >= 2 | **1.53** | 2.43 | 2.04 | **1.28** |
+| osc_loop_gain, code 255 | >= 2 | **1.71** | 2.77 | 2.31 | **1.41** |
+| tank resonance, code 0 to 255 (GHz) | | 55.4 to 63.7 | 57.8 to 66.6 | 57.2 to 65.3 | 54.7 to 61.9 |
+| slicer_sigma, 10 samples (mV) | <= 1.6 | 1.50 | 1.54 | **2.23** | **2.18** |
+| f0 at code 128 (GHz) | | 59.88 | 63.60 | 61.67 | 58.04 |
+| lock25 (ns) | <= 20 | 2.47 | 3.20 | 3.24 | 2.12 |
+| lock40 (ns) | <= 40 | 2.90 | 3.46 | 3.70 | 2.67 |
+| gain (dB) | >= 18 | 19.71 | 20.01 | 19.35 | 18.03 |
+| f_code0 (GHz) | <= 59 | | **59.96** | | 55.28 |
+| f_code255 (GHz) | >= 63 | | 67.25 | | **62.28** |
+| span16 (MHz) | <= 800 | | 529.4 | | 562.2 |
+| lo_offset_sweep (mV) | <= 3 | | 2.47 | | 1.00 |
+
+Each miss is listed with its likely cause.
+
+- **osc_loop_gain** at ss_cold, ff_hot and ff_hot_wcs: the re-centred
+  tank's lower impedance (design notes, 50 and 53) on top of the wcs
+  npn13G2 and passives at 85 C; at ff_hot_wcs it falls to 1.20, as at the
+  sign-off's ss_hot (1.19, CI run). Open in signoff/pending.
+- **slicer_sigma** at ff_hot and ff_hot_wcs: 2.23 and 2.18 mV over 10
+  samples, against 1.71 and 1.602 in section 2, which ran before the
+  preamplifier's 1 um loads (design notes, 48); the slicer alone carries
+  no drawn block. The same cause as section 3 is likely, with the smaller
+  loads giving the latch's pairs a larger share.
+- **f_code0 at ss_cold_bcs and f_code255 at ff_hot_wcs**: 59.96 GHz
+  against 59 and 62.28 against 63. As in section 4, these crossings add
+  the passives' and the MOS corners' shifts that the sign-off corners
+  cancel, and the re-centred band keeps only 0.2 to 0.3 GHz of margin at
+  the sign-off corners (CI run).
+
+The tune run gave a figure at both corners this time; lo_offset_sweep is
+met at both (2.47 and 1.00 mV), where section 4 found 15.6 mV.
+
