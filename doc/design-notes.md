@@ -535,8 +535,11 @@ whole top through the project's configuration.
     ss_hot (`signoff sim signoff/mixer.toml conv --at` on a scratch
     parameter, not kept): no one code holds the row at every corner with
     the schematic core, while the drawn top holds 18.40 to 19.71 dB at mid
-    code (ganilo, lock). Fix: none yet; the gain at ss_hot lost with the
-    re-centred tank (notes 50, 55) is the common cause.
+    code (ganilo, lock). The mixer's bias at 75 uA in place of 100, which
+    lowers its gates' overdrive, gave only 18.14 dB at tt, 17.52 at ff_cold
+    (conv) and 18.56 at ss_hot (ganilo lock) on a scratch copy, not kept.
+    Fix: none yet; the gain at ss_hot lost with the re-centred tank (notes
+    50, 55) is the common cause.
 59. **The sign-off within its budget.** `make test` took 1443 s of wall
     time and 168.6 CPU-minutes (bash `times`) on 8 cores in the CI run of
     be89a4c, against 1819 s and 220 before, with both drawn blocks now
