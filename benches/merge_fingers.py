@@ -30,7 +30,7 @@ def value(text):
 
 
 def merge(lines, names):
-    out, groups, order = [], collections.OrderedDict(), []
+    out, groups = [], collections.OrderedDict()
     for line in lines:
         m = MOS.match(line.strip())
         if not m:
@@ -44,8 +44,7 @@ def merge(lines, names):
         if "ng" in par and par["ng"] != "1" or "m" in par and par["m"] != "1":
             out.append(line)                     # already merged: left alone
             continue
-        swap = d > s                             # source and drain are alike
-        if swap:
+        if d > s:                                # source and drain are alike
             d, s = s, d
             par["ad"], par["as"] = par.get("as", "0"), par.get("ad", "0")
             par["pd"], par["ps"] = par.get("ps", "0"), par.get("pd", "0")

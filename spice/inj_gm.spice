@@ -29,7 +29,7 @@ xce   e1   e2   cap_cmim  w=11.5u l=11.5u       $ 200 fF, ~7 ohm a side at 60 GH
 * turns, and drifts with it over temperature and corner: the LO in phase at
 * the pins stays within ~1 per mil of the tank's, where a MIM alone (7 fF)
 * left the no-carrier offset moving 12 to 21 mV over the codes.
-xrn1  outp nn1  vss  rsil  w=1u l=7u            $ ~55 ohm: 0.2 rad at 60 GHz
+xrn1  outp nn1  vss  rsil  w=1u l=7u            $ ~55 ohm, 7 squares as xre1's 4 for 33
 xrn2  outn nn2  vss  rsil  w=1u l=7u
 xcn1  nn1  bn   cap_cmim  w=1.83u l=1.83u       $ 5.3 fF
 xcn2  nn2  bp   cap_cmim  w=1.83u l=1.83u

@@ -29,7 +29,8 @@ StrongARM, no bench element touches the IP's nodes, and the mixer and the
 oscillator core are drawn, clean in DRC and matching in LVS; every bench of
 `signoff/ganilo.toml` simulates both drawn blocks as extracted. The locking
 range, the oscillator's start-up margin, the slicer row at ss_hot with the
-drawn core, and the CPU budget are still open; the sweep logic, the model
+drawn core and the mixer configuration's gain at tt and ff_cold are still
+open; the sweep logic, the model
 and the datasheet come later. `signoff/pending` lists each with its reason,
 and `doc/design_review.rst` maps every review fault to its test.
 

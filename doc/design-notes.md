@@ -466,7 +466,7 @@ whole top through the project's configuration.
     extracted band: note 53.
 53. **The resistive neutralisation cost 0.5 dB of gain at ss_hot.** With
     attempt 2 of note 52 on the re-centred, extracted band, gain read
-    17.77 dB at ss_hot on the -25 MHz side against 20.02 on the other
+    17.77 dB at ss_hot on one side of f0 against 20.02 on the other
     (lock, ss_hot), and the band moved 0.3 GHz down (f_code255 62.95 GHz
     at ss_hot, tune). Cause: the injected current's phase moved, so the
     two sides of the locked phase are further apart (a static offset of
@@ -491,9 +491,10 @@ whole top through the project's configuration.
     run separates the two.
 55. **The slicer row misses at ss_hot with the drawn core (open).** 2 of
     10 mismatch samples decide wrong at ss_hot (`signoff sim
-    signoff/ganilo.toml slicer --corner ss_hot`, extracted): in sample 8 a
-    '1' of the -50 dBm burst reads 0 for four clocks and 1 again, and the
-    coupled inputs move by up to 11 mV a side when the oscillator starts.
+    signoff/ganilo.toml slicer --corner ss_hot`, extracted, and the CI run
+    of be89a4c): in sample 8 the first judged '1' reads 0, and the coupled
+    inputs of the samples move by up to 11 mV a side when the oscillator
+    starts.
     The same run on copies gave 10 of 10 missing samples with the old
     neutralisation and the tank at 66.9 pH, and 5 and 8 with the emitter
     capacitor at 90 and 133 fF; all 40 samples passed on the schematic
@@ -545,3 +546,18 @@ whole top through the project's configuration.
     be89a4c, against 1819 s and 220 before, with both drawn blocks now
     extracted in every bench: one thread a run (note 49), the fingers
     merged (note 51) and the shorter benches (note 57).
+60. **The 8 um bank MIMs left the tank open in LVS.** With CV = 8 um the
+    first redraw failed DRC (10 TM1.b spaces of 1.64 um) and LVS (port tp
+    lacked three MIM top plates and the pair's collector; `signoff run
+    signoff/osc_core.toml`). Cause: the kit's cmim PCell stops its
+    TopMetal1 0.22 um inside the plate's edge at 8 um (flush at 6.3 um), so
+    the bridges, 0.2 um onto each plate, ended 0.02 um short. Fix: the
+    bridges run 0.6 um onto each plate; DRC 0, LVS match.
+61. **dcop could not probe the extracted blocks' MOS.** With the merged
+    netlists, hbt_vbc and mos_sat had no figure at any corner ("no such
+    device or model name n.xg.xfe.xosc.xmt", also xmd and the mixer's
+    xmr; `signoff sim ... dcop`). Cause: the extraction numbers its
+    devices, so the schematic's names were gone. Fix: merge_fingers.py
+    names each merged instance after the schematic's device on the same
+    nets; dcop gives hbt_vbc 395 mV and mos_sat 19.3 mV or more at every
+    corner (CI run of be89a4c).
