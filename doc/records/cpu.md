@@ -181,3 +181,12 @@ about 209 CPU-minutes, against the 150 aimed at. Tune (18), the slicer
 (64), chain (39) and data (21) stay above their aims of 14, 40, 24 and
 16, for the reasons of sections 2, 5 and 6. The runs of this record at
 ff_cold took 3.74 (lock) and 3.47 (range) CPU-minutes.
+
+## 8 In the sign-off
+
+The CPU-minutes above were taken before every run was set to one thread
+(design notes, 49), so they include each run's own threads. The CI run
+of be89a4c, with one thread a run, the drawn blocks extracted with their
+fingers merged and the benches of sections 3, 4 and 6, took 168.6
+CPU-minutes (bash `times`) and 1443 s; the README's bench table gives
+each bench a corner from that run.
