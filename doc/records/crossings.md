@@ -216,7 +216,7 @@ ff_hot. The DAC's monotonicity was not run with mismatch. Every figure here
 is on the schematics. The rows that name the extracted core hold on the
 schematic until the core is drawn.
 
-## 6 The re-centred band with the drawn core (commit 18b5679)
+## 7 The re-centred band with the drawn core (commit 18b5679)
 
 `make crossings` and the tune run of section 4 were run again on commit
 18b5679, whose configuration simulates osc_core and the mixer extracted
@@ -278,4 +278,50 @@ Each miss is listed with its likely cause.
 
 The tune run gave a figure at both corners this time; lo_offset_sweep is
 met at both (2.47 and 1.00 mV), where section 4 found 15.6 mV.
+
+## 8 Tune at the crossings of supply and temperature (bank 1 at +0.125 V)
+
+Tune was run at each crossing of 1.08 and 1.32 V with -20 and 85 C for
+typical, slow and fast transistors, each with the passives and HBTs of its
+sign-off corner (typical; wcs; bcs), and at the two outer crossings of
+section 7, on the source with bank 1's tap at nb + 0.125 V (design notes,
+62). osc_core and the mixer are extracted, the other blocks schematic.
+The commands were the ones below.
+
+    signoff sim signoff/ganilo.toml tune --corner ss_hot,ff_cold
+    signoff sim signoff/ganilo.toml tune --corner ff_cold --at temp=85 --at vdd=1.08,1.32
+    signoff sim signoff/ganilo.toml tune --corner tt,ss_hot --at temp=-20,85 --at vdd=1.08,1.32
+    signoff sim benches/records.toml tune --corner ss_cold_bcs,ff_hot_wcs
+
+The runs took 4 to 6 CPU-minutes each, read as each run's wall time with
+up to ten runs at a time on 8 cores. The table gives the figures; misses
+are in bold.
+
+| transistors | temp (C) | vdd (V) | f_code0 (GHz) | f_code255 (GHz) | span16 (MHz) | lo_offset_sweep (mV) |
+|---|---|---|---|---|---|---|
+| tt | -20 | 1.08 | 57.60 | 65.27 | 581.5 | 2.51 |
+| tt | -20 | 1.32 | 57.56 | 65.43 | 604.2 | 1.47 |
+| tt | 85 | 1.08 | 57.28 | 64.26 | 537.8 | 1.06 |
+| tt | 85 | 1.32 | 57.10 | 64.65 | 594.6 | 2.71 |
+| ss | -20 | 1.08 | 56.30 | 64.29 | 662.3 | 1.21 |
+| ss | -20 | 1.32 | 56.48 | 64.72 | 665.4 | **3.11** |
+| ss | 85 | 1.08 | 55.95 | 63.18 | 598.2 | 0.43 |
+| ss | 85 | 1.32 | 56.01 | 63.80 | 647.2 | **4.23** |
+| ff | -20 | 1.08 | 58.88 | 66.11 | 519.7 | 2.73 |
+| ff | -20 | 1.32 | 58.55 | 66.24 | 574.0 | 0.46 |
+| ff | 85 | 1.08 | 58.46 | 65.24 | 495.6 | 1.46 |
+| ff | 85 | 1.32 | 58.13 | 65.58 | 564.4 | 1.49 |
+| ss_cold_bcs | -20 | 1.08 | **59.81** | 67.21 | 535.7 | 2.53 |
+| ff_hot_wcs | 85 | 1.08 | 55.17 | **62.24** | 585.6 | 1.02 |
+
+Code 0 is highest at ff, -20 C and 1.08 V (58.88 GHz), the sign-off's row
+f_code0_lv, and at or below 59 GHz at every crossing of supply and
+temperature. The misses are listed with their state.
+
+- **lo_offset_sweep at ss with 1.32 V**: 3.11 and 4.23 mV against 3. The
+  source before the tap change gives 4.19 mV at ss, 85 C, 1.32 V (design
+  notes, 64); the cause is not traced (signoff/pending, crossings_record).
+- **f_code0 at ss_cold_bcs and f_code255 at ff_hot_wcs**: 59.81 and 62.24
+  GHz, against 59.96 and 62.28 in section 7; these crossings of the
+  passives are open as before (signoff/pending, crossings_record).
 
