@@ -14,7 +14,7 @@ RB_L  = 11.0                     # xrb1, xrb2 rppd w=1u
 CV    = 8.0                      # xcv* cap_cmim w = l
 MV    = {1: (8.0, 7), 2: (6.9, 6), 3: (6.9, 6)}  # xmv* by bank: w (um), ng
 RG_L  = 4.5                      # xrg* rhigh w=0.5u
-RS_L  = {"xrs0": 4.59, "xrs1": 2.65, "xrs2": 3.63}  # rppd w=1u
+RS_L  = {"xrs0": 3.63, "xrs1": 3.63, "xrs2": 3.63}  # rppd w=1u
 MT    = (250.0, 25)              # xmt, drawn as two halves of w=500u ng=50
 MD    = (20.0, 2)                # xmd
 L_MOS = "0.3u"

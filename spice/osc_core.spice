@@ -25,12 +25,10 @@ xmd   nb   nb   vss  vss  sg13_lv_nmos  w=20u  l=0.3u ng=2    $ mirror and varac
 +     ad=3.8p  as=6.8p  pd=20.8u ps=41.4u
 
 * ---- varactor gate taps -----------------------------------------------------
-* t1 at +0.125 V holds bank 1 further on at code 0, under 59 GHz at ff, -20 C
-* and 1.08 V, where the tail's current falls and f rises. Bank 1 is off at
-* code 255, so the top loses little; it turns over nearer mid code, which
-* costs some gain there. The steepest 16 codes stay under 650 MHz.
-xrs0  t1   nb   vss  rppd  w=1u l=4.59u         $ 1.25 kohm: t1 at +0.125 V
-xrs1  t2   t1   vss  rppd  w=1u l=2.65u         $ 0.75 kohm: t2 at +0.20 V
+* 0.1 V apart: the banks overlap enough for the drawn core's range, while
+* the steepest 16 codes stay under 650 MHz (638 at ss_cold)
+xrs0  t1   nb   vss  rppd  w=1u l=3.63u         $ 1.0 kohm: t1 at +0.10 V
+xrs1  t2   t1   vss  rppd  w=1u l=3.63u         $ 1.0 kohm: t2 at +0.20 V
 xrs2  ib   t2   vss  rppd  w=1u l=3.63u         $ 1.0 kohm: ib at +0.30 V
 
 * ---- varactor banks ---------------------------------------------------------

@@ -575,43 +575,49 @@ whole top through the project's configuration.
     gave 59.03 (scratch transients of the tune deck at code 0, on the run's
     netlist). A resistor across the tank that cut the swing at 1.32 V from
     0.72 to 0.59 V moved f by 0.06 GHz only, so the tail's current, not
-    the swing, carries most of it. A tail that held its current over the supply would move the miss
-    to code 255 at ss_hot, which also runs at 1.08 V with less tail
-    current (2.18 mA): 0.3 mA more took 0.24 GHz there. Fix: bank 1's
-    tap at nb + 0.125 V in place of + 0.10 (xrs0 1.25 kohm, xrs1 0.75
-    kohm; layout redrawn, DRC 0, LVS match), so bank 1 is further on at
-    code 0 and still off at code 255: f_code0 58.88 GHz at ff_cold and
-    1.08 V and 58.55 at 1.32 V, f_code255 63.18 GHz at ss_hot (`signoff sim
-    ... tune --corner ss_hot,ff_cold`, extracted). Cost: bank 1 turns over
-    nearer mid code, and the gain there falls (note 63).
-63. **Three ways to add capacitance at code 0, and their cost.** Moved one
-    at a time on the extracted netlist (scratch transients, code 0 at
-    ff_cold and 1.08 V, code 255 at ss_hot): bank 1 9 um wide in place of
-    8, -0.46 and -0.33 GHz; all three taps 0.05 V higher, -0.46 and -0.85;
-    bank 1's MIMs 121 fF in place of 96, -0.26 and -0.11; bank 1's tap
-    alone 0.025, 0.035 and 0.05 V higher, -0.14 / -0.03, -0.19 / -0.05
-    and -0.27 / -0.09 GHz. A higher bank-1 tap costs gain at mid code: the
-    mixer configuration's conv gives 17.80 dB at tt and 17.12 at ff_cold at
-    +0.035 V and 17.82 / 17.15 at +0.025 V, against 17.97 / 17.46, and
-    ganilo's lock at ss_hot 18.16 and 18.24 dB against 18.40 (`signoff
-    sim`, conv on the schematic core, lock extracted). With vtune held
-    through 10 ohm in place of the DAC's 4.3 kohm, conv at ff_cold gives
-    18.72 dB on the old taps and 18.63 at +0.025 V (`--at rdac=10`): the
-    weak side loses its gain through vtune, which the varactors move
-    during a burst, more so where a bank turns over. Tried and not kept:
-    bank 1's MIMs 121 fF with t1 at +0.08 V and ib at +0.295 V, which held
-    conv at 17.49 dB at ff_cold and gave 58.90 and 63.19 GHz on the
-    scratch netlist, but drawn (layout redrawn, DRC 0, LVS match) its
-    larger plates gave f_code255 62.998 GHz at ss_hot against 63 (`signoff
-    sim ... tune`, extracted). Kept: the tap at +0.125 V (note 62); on the
-    slicer row it gave 0 wrong decisions in all 40 samples over the four
-    corners (`signoff sim ... slicer`, extracted), against 2 of 10 at
-    ss_hot before.
+    the swing, carries most of it. A tail that held its current over the
+    supply would move the miss to code 255 at ss_hot, which also runs at
+    1.08 V with less tail current (2.18 mA): 0.3 mA more took 0.24 GHz
+    there. The band, re-centred in note 53 on the sign-off corners alone,
+    kept 0.33 GHz at code 0 and 0.21 at code 255, and the lower supply took
+    all of the first. Fix: the band re-centred on both worst cases, the
+    tank 66.55 pH a half in place of 66.3 (note 63): f_code0 58.91 GHz at
+    ff_cold and 1.08 V, f_code255 63.09 at ss_hot (`signoff sim ... tune
+    --corner ss_hot,ff_cold`, extracted), and code 0 at or below 58.91 GHz
+    at every crossing of supply and temperature (crossings record, section
+    8).
+63. **Three attempts at the band's low end.** Moved one at a time on the
+    extracted netlist (scratch transients, code 0 at ff_cold and 1.08 V,
+    code 255 at ss_hot): bank 1 9 um wide in place of 8, -0.46 and -0.33
+    GHz; all three taps 0.05 V higher, -0.46 and -0.85; bank 1's MIMs 121
+    fF in place of 96, -0.26 and -0.11; bank 1's tap alone 0.025, 0.035 and
+    0.05 V higher, -0.14 / -0.03, -0.19 / -0.05 and -0.27 / -0.09 GHz.
+    (1) Bank 1's tap at nb + 0.125 V (layout redrawn, DRC 0, LVS match)
+    gave f_code0_lv 58.88 GHz and f_code255 63.18 at ss_hot, and 0 wrong
+    slicer decisions in all 40 samples, but the CI run of 82babb5 gave 2
+    wrong bits at tt on the function rows (bits 6 and 14, each a '1' after
+    two zeros), rate1g 16 to 18 bits against 15 to 16, and the mixer
+    configuration's conv 17.82 / 17.15 dB at tt / ff_cold against 17.97 /
+    17.46: bank 1 turns over nearer mid code. With vtune held through 10
+    ohm in place of the DAC's 4.3 kohm, conv at ff_cold gives 18.72 dB on
+    the old taps and 18.63 with this one (`--at rdac=10`), so the weak
+    side loses its gain through vtune, which the varactors move during a
+    burst, more so where a bank turns over. Not kept. (2) Bank 1's MIMs
+    121 fF with t1 at +0.08 V and ib at +0.295 V held conv at 17.49 dB at
+    ff_cold and gave 58.90 and 63.19 GHz on the scratch netlist, but drawn
+    (DRC 0, LVS match) its larger plates added tank capacitance and gave
+    f_code255 62.998 GHz at ss_hot (`signoff sim ... tune`, extracted).
+    Not kept. (3) The tank 66.55 pH a half, which moves the whole band
+    0.15% down and leaves the varactors' states as they were: f_code0_lv
+    58.91 GHz, f_code255 63.09 at ss_hot, function 0 wrong bits at every
+    corner (chain), rate1g 15 to 16 bits (data), conv 17.997 / 17.43 dB at
+    tt / ff_cold, the slicer row 1 wrong decision in 1 of 10 samples at
+    ss_hot against 2 of 10, osc_loop_gain 1.19 at ss_hot (`signoff sim`,
+    extracted). Kept. cover64 falls from 63.21 to 63.09 GHz at ss_hot.
 64. **The no-carrier offset at the slow corner with 1.32 V.** Tune at
-    every crossing of 1.08 and 1.32 V with -20 and 85 C (section 8 of the
-    crossings record) gives lo_offset_sweep 3.11 mV at ss, -20 C, 1.32 V
-    and 4.23 mV at ss, 85 C, 1.32 V, against 3; the sign-off runs ss only
-    at 1.08 V. The source before note 62 gives 4.19 mV at ss_hot with 1.32
-    V (`signoff sim ... tune --corner ss_hot --at vdd=1.32`, extracted),
-    so the tap did not cause it. Cause: not traced. Fix: none yet
-    (signoff/pending, crossings_record).
+    every crossing of 1.08 and 1.32 V with -20 and 85 C (crossings record,
+    section 8) gives lo_offset_sweep above 3 mV at ss with 1.32 V, where
+    the sign-off runs ss only at 1.08 V. The source before note 62 gives
+    4.19 mV at ss, 85 C, 1.32 V (`signoff sim ... tune --corner ss_hot
+    --at vdd=1.32`, extracted), so the re-centred band did not cause it.
+    Cause: not traced. Fix: none yet (signoff/pending, crossings_record).

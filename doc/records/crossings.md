@@ -279,49 +279,49 @@ Each miss is listed with its likely cause.
 The tune run gave a figure at both corners this time; lo_offset_sweep is
 met at both (2.47 and 1.00 mV), where section 4 found 15.6 mV.
 
-## 8 Tune at the crossings of supply and temperature (bank 1 at +0.125 V)
+## 8 Tune at the crossings of supply and temperature (tank 66.55 pH)
 
 Tune was run at each crossing of 1.08 and 1.32 V with -20 and 85 C for
 typical, slow and fast transistors, each with the passives and HBTs of its
 sign-off corner (typical; wcs; bcs), and at the two outer crossings of
-section 7, on the source with bank 1's tap at nb + 0.125 V (design notes,
-62). osc_core and the mixer are extracted, the other blocks schematic.
-The commands were the ones below.
+section 7, on the source with the tank at 66.55 pH a half (design notes,
+62 and 63). osc_core and the mixer are extracted, the other blocks
+schematic. The commands were the ones below.
 
     signoff sim signoff/ganilo.toml tune --corner ss_hot,ff_cold
     signoff sim signoff/ganilo.toml tune --corner ff_cold --at temp=85 --at vdd=1.08,1.32
     signoff sim signoff/ganilo.toml tune --corner tt,ss_hot --at temp=-20,85 --at vdd=1.08,1.32
     signoff sim benches/records.toml tune --corner ss_cold_bcs,ff_hot_wcs
 
-The runs took 4 to 6 CPU-minutes each, read as each run's wall time with
+The runs took 4 to 7 CPU-minutes each, read as each run's wall time with
 up to ten runs at a time on 8 cores. The table gives the figures; misses
 are in bold.
 
 | transistors | temp (C) | vdd (V) | f_code0 (GHz) | f_code255 (GHz) | span16 (MHz) | lo_offset_sweep (mV) |
 |---|---|---|---|---|---|---|
-| tt | -20 | 1.08 | 57.60 | 65.27 | 581.5 | 2.51 |
-| tt | -20 | 1.32 | 57.56 | 65.43 | 604.2 | 1.47 |
-| tt | 85 | 1.08 | 57.28 | 64.26 | 537.8 | 1.06 |
-| tt | 85 | 1.32 | 57.10 | 64.65 | 594.6 | 2.71 |
-| ss | -20 | 1.08 | 56.30 | 64.29 | 662.3 | 1.21 |
-| ss | -20 | 1.32 | 56.48 | 64.72 | 665.4 | **3.11** |
-| ss | 85 | 1.08 | 55.95 | 63.18 | 598.2 | 0.43 |
-| ss | 85 | 1.32 | 56.01 | 63.80 | 647.2 | **4.23** |
-| ff | -20 | 1.08 | 58.88 | 66.11 | 519.7 | 2.73 |
-| ff | -20 | 1.32 | 58.55 | 66.24 | 574.0 | 0.46 |
-| ff | 85 | 1.08 | 58.46 | 65.24 | 495.6 | 1.46 |
-| ff | 85 | 1.32 | 58.13 | 65.58 | 564.4 | 1.49 |
-| ss_cold_bcs | -20 | 1.08 | **59.81** | 67.21 | 535.7 | 2.53 |
-| ff_hot_wcs | 85 | 1.08 | 55.17 | **62.24** | 585.6 | 1.02 |
+| tt | -20 | 1.08 | 57.65 | 65.19 | 569.0 | 2.47 |
+| tt | -20 | 1.32 | 57.60 | 65.32 | 594.2 | 1.45 |
+| tt | 85 | 1.08 | 57.30 | 64.18 | 524.2 | 1.03 |
+| tt | 85 | 1.32 | 57.11 | 64.54 | 582.5 | 2.68 |
+| ss | -20 | 1.08 | 56.33 | 64.19 | 636.6 | 1.20 |
+| ss | -20 | 1.32 | 56.54 | 64.60 | 648.1 | **3.05** |
+| ss | 85 | 1.08 | 55.96 | 63.09 | 570.6 | 0.42 |
+| ss | 85 | 1.32 | 56.03 | 63.68 | 625.0 | **4.16** |
+| ff | -20 | 1.08 | 58.91 | 66.03 | 512.5 | 2.68 |
+| ff | -20 | 1.32 | 58.56 | 66.13 | 565.9 | 0.45 |
+| ff | 85 | 1.08 | 58.47 | 65.16 | 489.0 | 1.43 |
+| ff | 85 | 1.32 | 58.14 | 65.47 | 556.3 | 1.49 |
+| ss_cold_bcs | -20 | 1.08 | **59.85** | 67.12 | 527.8 | 2.46 |
+| ff_hot_wcs | 85 | 1.08 | 55.18 | **62.17** | 560.6 | 1.01 |
 
-Code 0 is highest at ff, -20 C and 1.08 V (58.88 GHz), the sign-off's row
+Code 0 is highest at ff, -20 C and 1.08 V (58.91 GHz), the sign-off's row
 f_code0_lv, and at or below 59 GHz at every crossing of supply and
 temperature. The misses are listed with their state.
 
-- **lo_offset_sweep at ss with 1.32 V**: 3.11 and 4.23 mV against 3. The
-  source before the tap change gives 4.19 mV at ss, 85 C, 1.32 V (design
-  notes, 64); the cause is not traced (signoff/pending, crossings_record).
-- **f_code0 at ss_cold_bcs and f_code255 at ff_hot_wcs**: 59.81 and 62.24
+- **lo_offset_sweep at ss with 1.32 V**: 3.05 and 4.16 mV against 3. The
+  source before the tank's change gives 4.19 mV at ss, 85 C, 1.32 V
+  (design notes, 64); the cause is not traced (signoff/pending,
+  crossings_record).
+- **f_code0 at ss_cold_bcs and f_code255 at ff_hot_wcs**: 59.85 and 62.17
   GHz, against 59.96 and 62.28 in section 7; these crossings of the
   passives are open as before (signoff/pending, crossings_record).
-
