@@ -5,20 +5,21 @@ ganilo — review table
 1 How to read it
 ================
 
-Each fault found by a design review of ganilo is listed with its failing
-case, its severity, the fix or the reason for none, and the test or run that
-covers it with its latest figure. The faults come from three rounds: the
-review of the plan (R1–R9), the second review of the plan (cases 1–5), the
-review of the first build (R10–R15) and the review of revision 2 of the
-architecture (R16–R20). Severity is *high* where a binding row of the
-specification fails or cannot be shown, *medium* where an own row or a
-budget of the plan fails, *low* where only a record or a document is
-missing.
+Each fault found by a design review of ganilo or in its build is listed with
+its failing case, its severity, the fix or the reason for none, and the test
+or run that covers it with its latest figure. The faults come from four
+reviews, the review of the plan (R1–R9), the second review of the plan
+(cases 1–5), the review of the first build (R10–R15) and the review of
+revision 2 of the architecture (R16–R20), and from the build itself
+(S1). Severity is *high* where a binding row of the specification fails
+or cannot be shown, *medium* where an own row or a budget of the plan fails,
+*low* where only a record or a document is missing.
 
-"CI run" is ``.ci/run`` on a clean clone of commit be89a4c (2026-12-23,
+"CI run" is ``.ci/run`` on a clean clone of commit 68b78c8 (2026-12-23,
 ``signoff run`` on every configuration, four corners, osc_core and the
-mixer extracted in every bench); README section 3 gives its figures. "sim" names a ``signoff sim`` run of one bench at one corner on
-the same sources.
+mixer extracted in every bench); README section 3 gives its figures.
+"sim" names a ``signoff sim`` run of one bench at one corner on the same
+sources.
 
 2 Review of the plan
 ====================
@@ -56,7 +57,7 @@ The table below holds R1–R9.
      - MIM coupling at the slicer (τ ≥ 100 µs), threshold a third of the
        '1', slicer σ ≤ 1.6 mV
      - locked ``slicer`` row, 10 samples at every corner: 0 wrong
-       decisions at tt, ss_cold and ff_cold, 2 of 10 samples wrong at
+       decisions at tt, ss_cold and ff_cold, 1 of 10 samples wrong at
        ss_hot with the drawn core (CI run; pending, design notes 55); own
        rows ``slicer_tau`` (248 µs at tt) and ``slicer_sigma`` (1.5999 mV
        at tt, 1.41 at ss_cold, CI run); ``make mismatch``: 1.48 mV over 200
@@ -99,9 +100,10 @@ The table below holds R1–R9.
      - no tuning margin at code 255
      - high
      - typical f(255) ≥ 65.0 GHz, f(0) ≤ 57.8 GHz, ≥ 3 staggered banks
-     - ``tune``, extracted: f(0) 57.65 GHz and f(255) 65.06 GHz at tt,
-       f(0) 58.67 at ff_cold and f(255) 63.21 at ss_hot, steepest 16 codes
-       638 MHz (CI run): 0.2 to 0.3 GHz of margin at the worst corners
+     - ``tune``, extracted: f(0) 57.55 GHz and f(255) 64.94 GHz at tt,
+       under the 65.0 that the fix asks; f(0) 58.91 at ff_cold with 1.08
+       V and f(255) 63.09 at ss_hot, steepest 16 codes 637 MHz (CI run):
+       about 0.09 GHz of margin at each worst case (design notes 62)
 
 3 Second review of the plan
 ===========================
@@ -180,7 +182,7 @@ The table below holds R10–R15.
        re-centred for the drawn core and the neutralisation that nulls the
        no-carrier offset took more of it (design notes 50, 52, 53)
      - ``stab``, own row ``osc_loop_gain`` at codes 0, 128, 255, extracted:
-       1.70 at tt, 1.39 at ss_cold, 1.19 at ss_hot, 2.37 at ff_cold (CI
+       1.70 at tt, 1.39 at ss_cold, 1.19 at ss_hot, 2.38 at ff_cold (CI
        run); the core starts at every corner and code in every transient
    * - R12
      - the slicer was a double-tail latch with σ ≈ 3.7 mV
@@ -190,17 +192,18 @@ The table below holds R10–R15.
      - own row ``slicer_sigma``: 1.5999 mV at tt and 1.41 mV at ss_cold
        over 30 samples (CI run), 1.48 mV over 200 at tt before the
        preamplifier's 1 µm loads (doc/records/mismatch.md; design notes 46
-       and 48); locked ``slicer`` row: 2 of 10 samples wrong at ss_hot
+       and 48); locked ``slicer`` row: 1 of 10 samples wrong at ss_hot
        with the drawn core, 0 in the other 30 (CI run; design notes 55)
    * - R13
      - the sign-off took 680 CPU-minutes
      - high
      - the receiver level without the DAC, one 0.5 ps step, fewer and
        shorter runs (design notes 27)
-     - CI's CPU time (README section 4): 168.6 CPU-minutes and 1443 s of
-       wall time for the three configurations, against 200 and 1800 s (CI
-       run), with both drawn blocks extracted; 220 and 1819 s in the run
-       of 556dbde. One thread a run, the extraction's fingers merged, the
+     - CI's CPU time (README section 4): 276.5 CPU-minutes and 2342 s of
+       wall time for the three configurations on this machine, against 200
+       and 1800 s (CI run; pending, cpu_budget); the same benches took 168.6
+       and 1443 s in the run of be89a4c on that session's machine, 220 and
+       1819 s in the run of 556dbde. One thread a run, the extraction's fingers merged, the
        front end without the slicer's latch, the clock held where no
        decision is read, shorter lock and range runs (design notes 39, 40,
        49, 51 and 57); the model and the logic are still to come
@@ -254,8 +257,8 @@ The table below holds R16–R20.
      - high
      - typical f(255) ≥ 66.1 GHz
      - osc_core drawn (layout/osc_core.py, DRC 0, LVS match), the band
-       re-centred for it with larger bank MIMs, closer taps and a 66.3 pH
-       tank (design notes 50 and 53): the ``osc`` bench gives 64.19 GHz at
+       re-centred for it with larger bank MIMs, closer taps and a 66.55 pH
+       tank (design notes 50, 53 and 63): the ``osc`` bench gives 64.06 GHz at
        ss_hot, and every bench of ganilo.toml runs both drawn blocks
        extracted (README section 3; CI run). The drawn varactors modelled
        as ng fingers run 3% higher than signoff's extraction gives them
@@ -270,3 +273,24 @@ The table below holds R16–R20.
        injection into the pair's bases gave less (design notes 38); an
        input match raised i_inj 1.5 to 2 times but cost gain or offset
        (design notes 43 and 47); open
+
+6 Faults found in the build
+===========================
+
+The table below holds the fault found in the build, S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 26 36
+
+   * - fault
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, latest figure
+   * - S1
+     - code 0 at 59.02 GHz at ff, -20 C, 1.08 V
+     - high
+     - the band re-centred, tank 66.55 pH (design notes 62, 63)
+     - locked row ``f_code0_lv``: 58.91 GHz (CI run); every supply and
+       temperature crossing 58.91 or less (crossings record, section 8)

@@ -26,7 +26,7 @@ xmd   nb   nb   vss  vss  sg13_lv_nmos  w=20u  l=0.3u ng=2    $ mirror and varac
 
 * ---- varactor gate taps -----------------------------------------------------
 * 0.1 V apart: the banks overlap enough for the drawn core's range, while
-* the steepest 16 codes stay under 650 MHz (638 at ss_cold)
+* the steepest 16 codes stay under 650 MHz (637 at ss_cold)
 xrs0  t1   nb   vss  rppd  w=1u l=3.63u         $ 1.0 kohm: t1 at +0.10 V
 xrs1  t2   t1   vss  rppd  w=1u l=3.63u         $ 1.0 kohm: t2 at +0.20 V
 xrs2  ib   t2   vss  rppd  w=1u l=3.63u         $ 1.0 kohm: ib at +0.30 V

@@ -29,9 +29,9 @@ StrongARM, no bench element touches the IP's nodes, and the mixer and the
 oscillator core are drawn, clean in DRC and matching in LVS; every bench of
 `signoff/ganilo.toml` simulates both drawn blocks as extracted. The locking
 range, the oscillator's start-up margin, the slicer row at ss_hot with the
-drawn core and the mixer configuration's gain at tt and ff_cold are still
-open; the sweep logic, the model
-and the datasheet come later. `signoff/pending` lists each with its reason,
+drawn core, the mixer configuration's gain at tt and ff_cold and the
+sign-off's CPU budget on this machine are still open; the sweep logic, the
+model and the datasheet come later. `signoff/pending` lists each with its reason,
 and `doc/design_review.rst` maps every review fault to its test.
 
 ## 2 Use
@@ -60,45 +60,44 @@ time, each bench's CPU-minutes and `signoff/pending`.
 ## 3 Results
 
 The table gives every row at every corner from the last whole run, `.ci/run`
-on a clean clone of commit be89a4c (2026-12-23, empty HOME; `signoff run` on
+on a clean clone of commit 68b78c8 (2026-12-23, empty HOME; `signoff run` on
 every configuration, four corners, the slicer row with 10 mismatch samples
 at each). Every bench of `ganilo.toml` simulates osc_core and the mixer
 extracted (their fingers merged, section 7), the other blocks as
 schematics. For a row with a minimum the least value at each corner is
 given, with a maximum the greatest. "pending" means that the row stands in
-`signoff/pending` with its reason. The run ended SIGNOFF OPEN for ganilo,
-SIGNOFF PASS for osc_core and SIGNOFF FAIL for the mixer, whose missed
-row the next commit, 18b5679, lists in `signoff/pending`; `.ci/run` on
-that commit exited 0 with SIGNOFF OPEN for ganilo and the mixer and
-SIGNOFF PASS for osc_core, with the same rows missed.
+`signoff/pending` with its reason. The run ended SIGNOFF OPEN for ganilo and
+the mixer and SIGNOFF PASS for osc_core, and `.ci/run` exited 0. The row
+f_code0_lv runs tune once more at ff_cold with vdd at 1.08 V.
 
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
-| f_code0 | ≤ 59 | GHz | 57.65 | 56.44 | 56.06 | 58.67 | met, extracted |
-| f_code255 | ≥ 63 | GHz | 65.06 | 64.31 | 63.21 | 66.26 | met, extracted |
-| span16 | ≤ 800 | MHz | 563 | 638 | 572 | 567 | met, extracted |
-| lock25 | ≤ 20 | ns | 4.19 | 2.47 | 2.01 | 3.74 | met, extracted |
-| lock40 | ≤ 40 | ns | 4.68 | 2.90 | 2.49 | 3.99 | met, extracted |
-| gain | ≥ 18 | dB | 19.45 | 19.71 | 18.40 | 18.95 | met, extracted |
-| flat50 | ±1 | dB | −0.18 | −0.23 | −0.31 | −0.09 | met |
+| f_code0 | ≤ 59 | GHz | 57.55 | 56.33 | 55.96 | 58.56 | met, extracted |
+| f_code0_lv | ≤ 59 | GHz | — | — | — | 58.91 | met at 1.08 V, extracted |
+| f_code255 | ≥ 63 | GHz | 64.94 | 64.19 | 63.09 | 66.13 | met, extracted |
+| span16 | ≤ 800 | MHz | 561 | 637 | 571 | 566 | met, extracted |
+| lock25 | ≤ 20 | ns | 4.16 | 2.50 | 2.00 | 3.42 | met, extracted |
+| lock40 | ≤ 40 | ns | 4.65 | 2.91 | 2.48 | 4.20 | met, extracted |
+| gain | ≥ 18 | dB | 19.45 | 19.72 | 18.41 | 19.18 | met, extracted |
+| flat50 | ±1 | dB | −0.18 | −0.23 | −0.31 | −0.08 | met |
 | flat30 | ±1 | dB | −0.01 | 0.44 | 0.25 | 0.14 | met |
-| slicer | ≤ 0 | decisions | 0 | 0 | 2 | 0 | pending (2 of 10 samples at ss_hot) |
+| slicer | ≤ 0 | decisions | 0 | 0 | 1 | 0 | pending (1 of 10 samples at ss_hot) |
 | power | ≤ 16 | mW | 10.41 | — | — | — | met |
 | function | ≤ 0 | bits | 0 | 0 | 0 | 0 | met |
 | function_tt | ≤ 0 | bits | 0 | — | — | — | met |
 | lock_flag | ≥ 1 | flag | 1 | 1 | 1 | 1 | met |
 | stability_dm | ≥ 45 | degrees | 103 | 98 | 110 | 100 | met |
-| stability_cm | ≥ 45 | degrees | 110 | 109 | 117 | 107 | met |
+| stability_cm | ≥ 45 | degrees | 110 | 109 | 116 | 107 | met |
 | acquisition, model_gain, logic_bench, logic_reset, flow_drc, setup/hold | | | | | | | pending: no bench yet |
-| cover57 (stretch) | ≤ 57 | GHz | 57.65 | 56.44 | 56.06 | 58.67 | missed |
-| cover64 (stretch) | ≥ 64 | GHz | 65.06 | 64.31 | 63.21 | 66.26 | missed at ss_hot |
+| cover57 (stretch) | ≤ 57 | GHz | 57.55 | 56.33 | 55.96 | 58.56 | missed |
+| cover64 (stretch) | ≥ 64 | GHz | 64.94 | 64.19 | 63.09 | 66.13 | missed at ss_hot |
 | rate1g (stretch) | ≤ 0 | bits | 15 | 16 | 16 | 15 | missed |
 | lock_range | ≥ 110 | MHz | 50 | 50 | 50 | 50 | pending (110 not held; 50 is the lower bound) |
-| osc_loop_gain | ≥ 2 | | 1.70 | 1.39 | 1.19 | 2.37 | pending |
+| osc_loop_gain | ≥ 2 | | 1.70 | 1.39 | 1.19 | 2.38 | pending |
 | bbamp_bw | ≥ 300 | MHz | 344 | 337 | 325 | 369 | met |
 | slicer_tau | ≥ 100 | µs | 248 | 178 | 313 | 198 | met |
 | slicer_sigma | ≤ 1.6 | mV | 1.60 | 1.41 | — | — | met, 30 samples (1.5999 at tt) |
-| lo_offset_sweep | ≤ 3 | mV | 0.60 | 1.18 | 0.41 | 0.45 | met |
+| lo_offset_sweep | ≤ 3 | mV | 0.60 | 1.20 | 0.42 | 0.45 | met |
 | hbt_vbc | ≥ 0 | mV | 399 | 400 | 408 | 395 | met |
 | mos_sat | ≥ 0 | mV | 102 | 19.3 | 40.9 | 123 | met |
 | dac_lsb | ≤ 8 | ns | 6.20 | 6.93 | 7.09 | 5.45 | met |
@@ -113,8 +112,8 @@ each with its block as signoff extracts it and its neighbours as schematics.
 
 | configuration | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
-| mixer | gain (conv) | ≥ 18 dB | 17.97 | 19.80 | 18.33 | 17.46 | pending: mid code puts the schematic core above the band; DRC 0, LVS match |
-| osc_core | f_code255 (osc) | ≥ 63 GHz | 66.05 | 65.28 | 64.19 | 67.22 | met; DRC 0, LVS match |
+| mixer | gain (conv) | ≥ 18 dB | 17.997 | 19.80 | 18.37 | 17.43 | pending: mid code puts the schematic core above the band; DRC 0, LVS match |
+| osc_core | f_code255 (osc) | ≥ 63 GHz | 65.92 | 65.15 | 64.06 | 67.09 | met; DRC 0, LVS match |
 
 ## 4 Benches and CPU time
 
@@ -122,33 +121,36 @@ Every 60 GHz transient runs at tmax 0.5 ps (doc/records/timestep.md), and
 every ngspice run has one thread. The table gives each bench's CPU-minutes
 at each corner in the same run, read as the wall time of each run
 (`benches/cpu_minutes.py`) with at most eight runs at a time on 8 cores;
-their sum, 169.2, agrees with the 168.6 CPU-minutes that `times` gave for
+their sum, 275.9, agrees with the 276.5 CPU-minutes that `times` gave for
 the whole `make test`. The record doc/records/cpu.md compares the shortened
 benches with the ones before.
 
 | bench | level | runs of the deck | tt | ss_cold | ss_hot | ff_cold | total |
 |---|---|---|---|---|---|---|---|
-| tune | DAC and front end | a DC sweep of 256 codes, 9 codes of 5 ns | 3.5 | 3.0 | 2.9 | 4.2 | 13.7 |
-| lock | front end | f0 11 ns, bursts of 14 ns, longer only when undecided | 3.1 | 2.9 | 2.7 | 4.1 | 12.8 |
-| range | front end | f0 inside the first burst, bursts of 30 ns a side while 110 MHz fails | 2.7 | 2.9 | 2.7 | 3.4 | 11.8 |
-| flat | front end | f0 11 ns, 1 burst of 32 ns at three levels | 1.5 | 1.4 | 1.3 | 2.0 | 6.3 |
-| slicer | receiver | 10 samples of f0 7 ns and a burst of 22 ns | 13.0 | 12.4 | 11.3 | 16.0 | 52.7 |
-| chain | top | f0 8 ns, a burst of 99 ns | 7.7 | 7.3 | 6.7 | 9.7 | 31.4 |
-| data | receiver | f0 8 ns, a burst of 91 ns | 4.1 | 3.9 | 3.7 | 5.5 | 17.2 |
-| slicer_offset | slicer | 30 samples | 3.3 | 3.3 | | | 6.6 |
-| dac | DAC | 1 transient, 256 operating points (10 samples at tt) | 4.3 | 0.4 | 0.4 | 0.4 | 5.5 |
-| stab, dcop | receiver | AC and operating point | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
-| stab (fault) | receiver | the planted fault's copy | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
-| conv (mixer) | front end, mixer extracted | f0, 2 bursts | 2.4 | 2.1 | 2.1 | 3.0 | 9.6 |
-| osc (osc_core) | front end, core extracted | 1 transient of 5 ns | 0.3 | 0.3 | 0.3 | 0.4 | 1.4 |
+| tune | DAC and front end | a DC sweep of 256 codes, 9 codes of 5 ns (ff_cold twice: 1.32 and 1.08 V) | 5.7 | 4.9 | 4.5 | 6.6 + 6.8 | 28.5 |
+| lock | front end | f0 11 ns, bursts of 14 ns, longer only when undecided | 4.8 | 4.3 | 4.1 | 8.5 | 21.8 |
+| range | front end | f0 inside the first burst, bursts of 30 ns a side while 110 MHz fails | 4.1 | 4.5 | 3.9 | 5.2 | 17.7 |
+| flat | front end | f0 11 ns, 1 burst of 32 ns at three levels | 2.3 | 2.2 | 2.0 | 2.8 | 9.3 |
+| slicer | receiver | 10 samples of f0 7 ns and a burst of 22 ns | 21.9 | 20.0 | 20.6 | 26.1 | 88.7 |
+| chain | top | f0 8 ns, a burst of 99 ns | 12.0 | 11.5 | 10.8 | 15.3 | 49.7 |
+| data | receiver | f0 8 ns, a burst of 91 ns | 6.3 | 6.0 | 5.9 | 8.1 | 26.3 |
+| slicer_offset | slicer | 30 samples | 5.1 | 4.9 | | | 10.0 |
+| dac | DAC | 1 transient, 256 operating points (10 samples at tt) | 6.2 | 0.6 | 0.6 | 0.6 | 8.0 |
+| stab, dcop | receiver | AC and operating point | 0.0 | 0.0 | 0.1 | 0.1 | 0.2 |
+| stab (fault) | receiver | the planted fault's copy | 0.0 | 0.0 | 0.1 | 0.1 | 0.2 |
+| conv (mixer) | front end, mixer extracted | f0, 2 bursts | 3.4 | 3.0 | 3.0 | 4.3 | 13.6 |
+| osc (osc_core) | front end, core extracted | 1 transient of 5 ns | 0.5 | 0.4 | 0.4 | 0.6 | 2.0 |
 
-`make test` took 1443 s of wall time on 8 cores and 168.6 CPU-minutes,
-against 1800 s and 200 CPU-minutes (design review R13), with both drawn
-blocks extracted in every bench of `ganilo.toml`; the run of 18b5679 took
-1489 s and 174.4 CPU-minutes. The run of 556dbde,
-before the single thread, the merged fingers and the shorter benches,
-took 1819 s and 220 CPU-minutes with the schematics. The slicer's 40
-samples are the largest part.
+`make test` took 2342 s of wall time on 8 cores and 276.5 CPU-minutes
+(bash `times`), against 1800 s and 200 CPU-minutes (design review R13):
+the budget is missed on this machine (an 8-core Xeon at 2.60 GHz) and
+stands in `signoff/pending`. The same benches took 1443 s and 168.6
+CPU-minutes in the CI run of be89a4c on the machine of that session; here
+one osc run at tt alone on an idle machine takes 0.5 CPU-minutes against
+0.3 in that run, and the one more tune run that f_code0_lv adds takes 6.8. The
+run of 556dbde, before the single thread, the merged fingers and the
+shorter benches, took 1819 s and 220 CPU-minutes with the schematics. The
+slicer's 40 samples are the largest part.
 
 The two planted faults are listed below. The sign-off applies each patch
 to a copy of the project and requires the named check to fail there.
