@@ -10,7 +10,7 @@ ganilo chain: the whole circuit locks and demodulates a short OOK burst
 .param fcar  = 60g
 .param gpic  = 0
 .param gnic  = 0
-* first bit, after a 28 ns preamble
+* first bit, after a 26 ns preamble
 .param tdata = 32n
 .param tbit  = 4n
 .param nbit  = 16

@@ -11,7 +11,7 @@ or run that covers it with its latest figure. The faults come from four
 reviews, the review of the plan (R1–R9), the second review of the plan
 (cases 1–5), the review of the first build (R10–R15) and the review of
 revision 2 of the architecture (R16–R20), and from the build itself
-(S1). Severity is *high* where a binding row of the specification fails
+(S1–S2). Severity is *high* where a binding row of the specification fails
 or cannot be shown, *medium* where an own row or a budget of the plan fails,
 *low* where only a record or a document is missing.
 
@@ -277,7 +277,7 @@ The table below holds R16–R20.
 6 Faults found in the build
 ===========================
 
-The table below holds the fault found in the build, S1.
+The table below holds the faults found in the build, S1 and S2.
 
 .. list-table::
    :header-rows: 1
@@ -294,3 +294,8 @@ The table below holds the fault found in the build, S1.
      - the band re-centred, tank 66.55 pH (design notes 62, 63)
      - locked row ``f_code0_lv``: 58.91 GHz (CI run); every supply and
        temperature crossing 58.91 or less (crossings record, section 8)
+   * - S2
+     - README gave lock times and the function row without their conditions
+     - low
+     - the carrier's arrival phase and the chain's bit pattern stated
+     - README section 3

@@ -70,6 +70,13 @@ given, with a maximum the greatest. "pending" means that the row stands in
 the mixer and SIGNOFF PASS for osc_core, and `.ci/run` exited 0. The row
 f_code0_lv runs tune once more at ff_cold with vdd at 1.08 V.
 
+Lock times are for a carrier that arrives in antiphase with the tank.
+Other arrival phases lock later, and phases near the unstable one take
+longest. The function rows count the wrong bits of the chain bench: a
+26 ns preamble of ones, then 16 bits of 4 ns with at most two zeros in a
+row, at -50 dBm, mid code and 25 MHz above f0. After a longer run of
+zeros a '1' must lock again, which can take longer than a bit.
+
 | row | limit | unit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|---|
 | f_code0 | ≤ 59 | GHz | 57.55 | 56.33 | 55.96 | 58.56 | met, extracted |
@@ -210,7 +217,6 @@ The folders are listed below.
 - **Bench sources have no corners** (tanh clock and envelopes, Gaussian
   kick): a corner a few attoseconds after a time point stopped the
   simulator on the oscillator pair (doc/records/stop.md).
-- **Lock bursts** start with the carrier in antiphase with the tank.
 - **The slicer** has a static preamplifier ahead of each input pair
   (σ 1.52 mV at tt), and the DAC's fine steps rely on matching (design
   notes, 33 and 34).
