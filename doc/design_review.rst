@@ -203,8 +203,8 @@ The table below holds R10–R15.
        wall time for the three configurations on this machine, against 200
        and 1800 s (CI run; pending, cpu_budget); the same benches took 168.6
        and 1443 s in the run of be89a4c on that session's machine, 220 and
-       1819 s in the run of 556dbde. One thread a run, the extraction's fingers merged, the
-       front end without the slicer's latch, the clock held where no
+       1819 s in the run of 556dbde. One thread a run, the extraction's
+       fingers merged, the front end without the slicer's latch, the clock held where no
        decision is read, shorter lock and range runs (design notes 39, 40,
        49, 51 and 57); the model and the logic are still to come
    * - R14
@@ -258,9 +258,10 @@ The table below holds R16–R20.
      - typical f(255) ≥ 66.1 GHz
      - osc_core drawn (layout/osc_core.py, DRC 0, LVS match), the band
        re-centred for it with larger bank MIMs, closer taps and a 66.55 pH
-       tank (design notes 50, 53 and 63): the ``osc`` bench gives 64.06 GHz at
-       ss_hot, and every bench of ganilo.toml runs both drawn blocks
-       extracted (README section 3; CI run). The drawn varactors modelled
+       tank (design notes 50, 53 and 63): the ``osc`` bench gives 64.06 GHz
+       at ss_hot and 65.92 at tt, and ``tune`` f(255) 64.94 at tt, under
+       the 66.1 that the fix asks; every bench of ganilo.toml runs both
+       drawn blocks extracted (README section 3; CI run). The drawn varactors modelled
        as ng fingers run 3% higher than signoff's extraction gives them
        (design notes 51; signoff/pending, extraction_fingers); the mixer's
        own row, with the core as its schematic, misses at tt and ff_cold

@@ -31,8 +31,8 @@ oscillator core are drawn, clean in DRC and matching in LVS; every bench of
 range, the oscillator's start-up margin, the slicer row at ss_hot with the
 drawn core, the mixer configuration's gain at tt and ff_cold and the
 sign-off's CPU budget on this machine are still open; the sweep logic, the
-model and the datasheet come later. `signoff/pending` lists each with its reason,
-and `doc/design_review.rst` maps every review fault to its test.
+model and the datasheet come later. `signoff/pending` lists each with its
+reason, and `doc/design_review.rst` maps every review fault to its test.
 
 ## 2 Use
 
@@ -154,8 +154,8 @@ the budget is missed on this machine (an 8-core Xeon at 2.60 GHz) and
 stands in `signoff/pending`. The same benches took 1443 s and 168.6
 CPU-minutes in the CI run of be89a4c on the machine of that session; here
 one osc run at tt alone on an idle machine takes 0.5 CPU-minutes against
-0.3 in that run, and the one more tune run that f_code0_lv adds takes 6.8. The
-run of 556dbde, before the single thread, the merged fingers and the
+0.3 in that run (`signoff sim signoff/osc_core.toml osc --corner tt`), and
+the one more tune run that f_code0_lv adds takes 6.8. The run of 556dbde, before the single thread, the merged fingers and the
 shorter benches, took 1819 s and 220 CPU-minutes with the schematics. The
 slicer's 40 samples are the largest part.
 

@@ -621,3 +621,12 @@ whole top through the project's configuration.
     4.19 mV at ss, 85 C, 1.32 V (`signoff sim ... tune --corner ss_hot
     --at vdd=1.32`, extracted), so the re-centred band did not cause it.
     Cause: not traced. Fix: none yet (signoff/pending, crossings_record).
+65. **The sign-off over its CPU budget on this machine.** The CI run of
+    68b78c8 took 276.5 CPU-minutes and 2342 s of wall time (bash `times`),
+    against 200 and 1800 (design review R13); the CI run of 82babb5 took
+    242.6 and 2110 s. Cause: the machine. This one (8-core Xeon at 2.60
+    GHz) runs the same deck more slowly: one osc run at tt alone takes 0.5
+    CPU-minutes (`signoff sim signoff/osc_core.toml osc --corner tt`)
+    against 0.3 in the CI run of be89a4c, whose benches took 168.6 in all;
+    f_code0_lv's tune run adds 6.8. Fix: none yet (signoff/pending,
+    cpu_budget).
